@@ -1,0 +1,84 @@
+# ------------------------------------------------------------------------------------------
+# conversion.py : one conversion read from a channel waveform
+# ------------------------------------------------------------------------------------------
+"""Finds the release, the two sampling instants and the two read levels in a channel waveform,
+and measures the ramp between them.
+
+Instants are taken at the avdd-level switch controls, at half the supply: release where rst
+falls, the reset and end samples where top_r and top_e fall after it. The read levels are vout
+at the rising edges of held[0] and held[1], where the MCU would take them. The input charge is
+the current into din integrated between the two sampling instants, which is what the sampled
+difference holds."""
+
+import dataclasses
+
+import numpy as np
+
+from . import ramp
+from .wavefile import MeasureError, read_table
+
+COLUMNS = ["time", "v(xdut.out)", "v(vout)", "v(din)", "v(vdet)", "i(vmeas)", "i(vavdd)",
+           "v(xdut.rst_h)", "v(xdut.top_r_h)", "v(xdut.top_e_h)", "v(held0)", "v(held1)", "v(csel_n)"]
+UNIT_CF = 0.25e-12      # F, csel 0
+PERIOD = 100e-9         # s, clk
+CONVERSION = 150        # clocks
+
+
+@dataclasses.dataclass
+class Conversion:
+    release: float
+    reset_sample: float
+    end_sample: float
+    reset_level: float
+    end_level: float
+    charge: float
+    capacitance: float
+    slope: float
+    inl_pct: float
+    gain: float
+    debias_mv: float
+    i_avdd_ua: float
+    out_min_v: float
+
+
+def setting(table):
+    values = np.unique(np.round(table["v(csel_n)"]))
+    if values.size != 1 or values[0] not in (0, 1, 2, 3):
+        raise MeasureError(f"csel marker reads {values}, not one setting of 0 to 3")
+    return int(values[0])
+
+
+def analyse(path, after=0.0):
+    table = read_table(path, COLUMNS, minimum_rows=100)
+    time = table["time"]
+    supply = float(np.max(table["v(xdut.rst_h)"]))
+    logic = float(np.max(table["v(held0)"]))
+    if supply < 2.5 or logic < 0.9:
+        raise MeasureError(f"controls never reach their levels (rst {supply:.3g} V, held {logic:.3g} V)")
+
+    release = ramp.first_crossing(time, table["v(xdut.rst_h)"], supply / 2, -1, after, "reset release")
+    reset_sample = ramp.first_crossing(time, table["v(xdut.top_r_h)"], supply / 2, -1, release, "reset sample")
+    end_sample = ramp.first_crossing(time, table["v(xdut.top_e_h)"], supply / 2, -1, reset_sample, "end sample")
+    reset_read = ramp.first_crossing(time, table["v(held0)"], logic / 2, +1, end_sample, "held[0] rise")
+    end_read = ramp.first_crossing(time, table["v(held1)"], logic / 2, +1, reset_read, "held[1] rise")
+    reset_level = ramp.value_at(time, table["v(vout)"], reset_read)
+    end_level = ramp.value_at(time, table["v(vout)"], end_read)
+
+    capacitance = UNIT_CF * 2 ** setting(table)
+    charge = ramp.charge(time, table["i(vmeas)"], reset_sample, end_sample)
+    out = table["v(xdut.out)"]
+    slope, _, residual = ramp.line_fit(time, out, release, end_sample)
+    inl = 100.0 * float(np.max(np.abs(residual))) / ramp.FULL_SCALE
+
+    stop = release + CONVERSION * PERIOD
+    if stop > time[-1]:
+        raise MeasureError(f"the run ends at {time[-1]:.4g} s, before the conversion does at {stop:.4g} s")
+    supply_current = -ramp.charge(time, table["i(vavdd)"], release, stop) / (stop - release)
+    _, window = ramp.uniform(time, out, release, end_sample)
+
+    return Conversion(
+        release=release, reset_sample=reset_sample, end_sample=end_sample,
+        reset_level=reset_level, end_level=end_level, charge=charge, capacitance=capacitance,
+        slope=slope, inl_pct=inl, gain=ramp.gain(reset_level, end_level, charge, capacitance),
+        debias_mv=ramp.debias_mv(time, table["v(din)"], table["v(vdet)"], release, end_sample),
+        i_avdd_ua=1e6 * supply_current, out_min_v=float(np.min(window)))
