@@ -2,52 +2,13 @@ dhow-ramp channel: one conversion through the sequencer
 * ------------------------------------------------------------------------------------------
 * channel.sp : whole channel, wake then one conversion
 * ------------------------------------------------------------------------------------------
-.include ../spice/dhow_ramp.spice
-.include seq_drive.inc
-
 .param csel=3
-.param cf_nom={0.25p*pow(2, csel)}
-.param iph={1.2*cf_nom/10u}         $ full scale in the 10 us ramp
 .param vdet_v=1.0
 .param t_en=0.5u
 .param t_rel=15.75u                 $ reset release for t_en, from the sequencer's counts
 .param t_stop=31.2u
-
-* supplies, each through its source resistance
-Vavdd avdd_s 0 {vdd}
-Ravdd avdd_s avdd 1
-Vdvdd dvdd_s 0 {dvdd}
-Rdvdd dvdd_s dvdd 1
-Vbench bench_s 0 {vdd}
-
-* 1 uA bias through a PMOS mirror on the analog supply
-Iref mref 0 1u
-Xmref mref mref bench_s bench_s sg13_hv_pmos w=4u l=4u as=1.52p ad=1.52p ps=8.76u pd=8.76u
-Xmout ibias mref avdd avdd sg13_hv_pmos w=4u l=4u as=1.52p ad=1.52p ps=8.76u pd=8.76u
-
-* detector bias and photodiode: current source, 2 pF, 1 GOhm
-Vdet vdet_s 0 {vdet_v}
-Rdet vdet_s vdet 1k
-Cdet_dec vdet 0 100p
-Iph vdet_s pd_a {iph}
-Cpd vdet_s pd_a 2p
-Rpd vdet_s pd_a 1g
-Vmeas pd_a din 0
-
-* clock, enable and reset from the MCU's 1.2 V logic
-Vclk clk_s 0 pulse(0 {dvdd} 50n 2n 2n 48n 100n)
-Rclk clk_s clk 100
-Ven en_s 0 pwl(0 0 {t_en} 0 {t_en+2n} {dvdd})
-Ren en_s en 100
-Rrstn dvdd rst_n 10k
-
-* static settings
-Vcs0 cs0_s 0 {dvdd*(csel - 2*floor(csel/2))}
-Rcs0 cs0_s csel0 1k
-Vcs1 cs1_s 0 {dvdd*floor(csel/2)}
-Rcs1 cs1_s csel1 1k
-Vcsel csel_n 0 {csel}
-Rcsel csel_n 0 1meg
+.param avdd_from={vdd} t_avdd=1u dvdd_from=1 dvdd_to=1 t_dvdd=1u
+.include rig.inc
 
 * short steps after release: a bench-only source with corners every 2 ns
 Vstep step_n 0 pwl(0 0 {t_rel-10n} 0 {t_rel-8n} 1m {t_rel-6n} 0 {t_rel-4n} 1m {t_rel-2n} 0
@@ -69,15 +30,6 @@ Vstep step_n 0 pwl(0 0 {t_rel-10n} 0 {t_rel-8n} 1m {t_rel-6n} 0 {t_rel-4n} 1m {t
 + {t_rel+182n} 0 {t_rel+184n} 1m {t_rel+186n} 0 {t_rel+188n} 1m {t_rel+190n} 0 {t_rel+192n} 1m
 + {t_rel+194n} 0 {t_rel+196n} 1m {t_rel+198n} 0 {t_rel+200n} 1m {t_rel+202n} 0)
 Rstep step_n 0 1meg
-
-* sequencer through d_cosim and standard-cell buffers
-Xseq clk rst_n en dvdd 0 s_pd s_rst s_drst s_top_r s_in_r s_out_r s_top_e s_in_e s_out_e s_az
-+ held0 held1 seq_drive
-
-* the macro, vout into 10 pF
-Xdut avdd dvdd 0 din vdet ibias vout csel0 csel1 s_pd s_rst s_drst s_top_r s_in_r s_out_r
-+ s_top_e s_in_e s_out_e s_az dhow_ramp
-Cload vout 0 10p
 
 .save time v(xdut.out) v(vout) v(din) v(vdet) i(vmeas) i(vavdd) v(xdut.rst_h) v(xdut.top_r_h)
 + v(xdut.top_e_h) v(held0) v(held1) v(csel_n)

@@ -1,0 +1,49 @@
+# ------------------------------------------------------------------------------------------
+# ratio_post.py : slope ratio of the smallest to the largest Cf
+# ------------------------------------------------------------------------------------------
+"""Post of the ratio bench. Each file holds one conversion; its slope per unit input current is
+the least-squares slope of out from reset release to the end sample over the mean current into
+din in that window. Prints slope_ratio, csel 0 over csel 3 (ideally 8)."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from meas import ramp  # noqa: E402
+from meas.wavefile import MeasureError, print_figure, read_table  # noqa: E402
+
+COLUMNS = ["time", "v(xdut.out)", "i(vmeas)", "v(xdut.rst_h)", "v(xdut.top_r_h)", "v(xdut.top_e_h)", "v(csel_n)"]
+
+
+def transimpedance(path, expected_setting):
+    """Slope of out over mean input current (V/s per A, i.e. 1/F) of one conversion."""
+    table = read_table(path, COLUMNS, minimum_rows=100)
+    setting = round(float(table["v(csel_n)"][-1]))
+    if setting != expected_setting:
+        raise MeasureError(f"{path.name} was run at csel {setting}, not {expected_setting}")
+    time, supply = table["time"], float(max(table["v(xdut.rst_h)"]))
+    release = ramp.first_crossing(time, table["v(xdut.rst_h)"], supply / 2, -1, what="reset release")
+    end = ramp.first_crossing(time, table["v(xdut.top_e_h)"], supply / 2, -1, release, "end sample")
+    slope, _, _ = ramp.line_fit(time, table["v(xdut.out)"], release, end)
+    current = ramp.charge(time, table["i(vmeas)"], release, end) / (end - release)
+    if current <= 0:
+        raise MeasureError(f"{path.name}: no input current")
+    return -slope / current
+
+
+def main(folder):
+    small = transimpedance(folder / "ratio_small.txt", 0)
+    large = transimpedance(folder / "ratio_large.txt", 3)
+    print_figure("cf_small_pf", 1e12 / small)
+    print_figure("cf_large_pf", 1e12 / large)
+    print_figure("slope_ratio", small / large)
+
+
+if __name__ == "__main__":
+    try:
+        main(Path(os.environ.get("SIGNOFF_DIR", ".")))
+    except MeasureError as error:
+        print(f"ratio_post: {error}", file=sys.stderr)
+        sys.exit(1)
