@@ -1,0 +1,64 @@
+# ------------------------------------------------------------------------------------------
+# synthetic.py : channel waveforms with known answers
+# ------------------------------------------------------------------------------------------
+import numpy as np
+
+AVDD, DVDD = 3.3, 1.2
+PERIOD = 100e-9
+
+
+def step(time, at, high, edge=2e-9):
+    return high * np.clip((time - at) / edge, 0, 1)
+
+
+def pulse(time, start, stop, high):
+    return step(time, start, high) - step(time, stop, high)
+
+
+def conversions(differences, csel=0, wake=0.5e-6, first_release=2e-6, bow=0.0, swap_held=False, gain=1.0):
+    """Columns of a channel waveform with one conversion per entry of differences (read level
+    difference in V; None for the ideal one at this gain). Returns (names, columns, ideal)."""
+    cf = 0.25e-12 * 2 ** csel
+    current = 1.2 * cf / 10e-6
+    ideal = gain * current * 97 * PERIOD / cf
+    stop = first_release + 150 * PERIOD * len(differences) + 0.5e-6
+    time = np.unique(np.concatenate([np.linspace(0, stop, int(stop / 5e-9) + 1)]))
+    out = np.full_like(time, 2.6)
+    vout = np.full_like(time, 2.6)
+    rst = np.full_like(time, AVDD)
+    top_r = np.full_like(time, AVDD)
+    top_e = np.full_like(time, AVDD)
+    held0 = np.zeros_like(time)
+    held1 = np.zeros_like(time)
+    for index, difference in enumerate(differences):
+        difference = ideal if difference is None else difference
+        release = first_release + 150 * PERIOD * index
+        end = release + 100 * PERIOD
+        inside = (time >= release) & (time <= end)
+        x = (time[inside] - release) / (end - release)
+        out[inside] = 2.6 - 1.2 * x + 4 * bow * x * (1 - x)
+        rst -= pulse(time, release, end + 2 * PERIOD, AVDD)
+        top_r -= pulse(time, release + 3 * PERIOD, end + 5 * PERIOD, AVDD)
+        top_e -= pulse(time, end, end + 28 * PERIOD, AVDD)
+        reset_read, end_read = end + 15 * PERIOD, end + 38 * PERIOD
+        if swap_held:
+            reset_read, end_read = end_read, reset_read
+        held0 += pulse(time, reset_read, reset_read + 10 * PERIOD, DVDD)
+        held1 += pulse(time, end_read, end_read + 10 * PERIOD, DVDD)
+        vout = np.where((time > end + 27 * PERIOD) & (time < end + 49 * PERIOD), 2.6 - difference, vout)
+    pd = AVDD - step(time, wake, AVDD)
+    columns = {
+        "time": time, "v(xdut.out)": out, "v(vout)": vout, "v(din)": np.full_like(time, 1.0005),
+        "v(vdet)": np.full_like(time, 1.0), "i(vmeas)": np.full_like(time, current),
+        "i(vavdd)": np.full_like(time, -40e-6), "v(xdut.rst_h)": rst, "v(xdut.top_r_h)": top_r,
+        "v(xdut.top_e_h)": top_e, "v(held0)": held0, "v(held1)": held1,
+        "v(csel_n)": np.full_like(time, float(csel)), "v(xdut.pd_h)": pd,
+    }
+    return columns, ideal
+
+
+def write(path, columns, names=None):
+    names = list(columns) if names is None else names
+    rows = [" " + " ".join(names)]
+    rows += [" " + " ".join(f"{value:.10e}" for value in row) for row in zip(*(columns[name] for name in names))]
+    path.write_text("\n".join(rows) + "\n")
