@@ -37,6 +37,7 @@ def conversions(differences, csel=0, wake=0.5e-6, first_release=2e-6, bow=0.0, s
         inside = (time >= release) & (time <= end)
         x = (time[inside] - release) / (end - release)
         out[inside] = 2.6 - 1.2 * x + 4 * bow * x * (1 - x)
+        out[(time > end) & (time < end + 2 * PERIOD)] = 1.4    # held until the reset closes
         rst -= pulse(time, release, end + 2 * PERIOD, AVDD)
         top_r -= pulse(time, release + 3 * PERIOD, end + 5 * PERIOD, AVDD)
         top_e -= pulse(time, end, end + 28 * PERIOD, AVDD)
