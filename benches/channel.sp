@@ -6,7 +6,7 @@ dhow-ramp channel: one conversion through the sequencer
 .param vdet_v=1.0
 .param t_en=0.5u
 .param t_rel=15.75u                 $ reset release for t_en, from the sequencer's counts
-.param t_stop=31.2u
+.param t_stop=31.8u
 .param avdd_from={vdd} t_avdd=1u dvdd_from=1 dvdd_to=1 t_dvdd=1u
 .include rig.inc
 

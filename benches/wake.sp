@@ -6,7 +6,7 @@ dhow-ramp wake-up: en rising, three conversions at full scale
 .param csel=0
 .param vdet_v=1.0
 .param t_en=0.5u
-.param t_stop=61.5u
+.param t_stop=62.8u
 .param avdd_from={vdd} t_avdd=1u dvdd_from=1 dvdd_to=1 t_dvdd=1u
 .include rig.inc
 

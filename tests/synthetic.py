@@ -21,7 +21,7 @@ def conversions(differences, csel=0, wake=0.5e-6, first_release=2e-6, bow=0.0, s
     cf = 0.25e-12 * 2 ** csel
     current = 1.2 * cf / 10e-6
     ideal = gain * current * 97 * PERIOD / cf
-    stop = first_release + 150 * PERIOD * len(differences) + 0.5e-6
+    stop = first_release + 155 * PERIOD * len(differences) + 0.5e-6
     time = np.unique(np.concatenate([np.linspace(0, stop, int(stop / 5e-9) + 1)]))
     out = np.full_like(time, 2.6)
     vout = np.full_like(time, 2.6)
@@ -32,7 +32,7 @@ def conversions(differences, csel=0, wake=0.5e-6, first_release=2e-6, bow=0.0, s
     held1 = np.zeros_like(time)
     for index, difference in enumerate(differences):
         difference = ideal if difference is None else difference
-        release = first_release + 150 * PERIOD * index
+        release = first_release + 155 * PERIOD * index
         end = release + 100 * PERIOD
         inside = (time >= release) & (time <= end)
         x = (time[inside] - release) / (end - release)
