@@ -6,40 +6,40 @@
 * ---- input switch and vbn reference, 1 uA from the pin ----
 * The reference is larger than the CTIA load (360 against 300 um2), so its flicker noise on vbn
 * stays within budget. Pin at 0.98 / 1.05 / 1.12 V (ff_hot / tt / ss_cold).
-Xsw_in  ibias pdb vbn  vss sg13_hv_nmos w=2u   l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  ; series switch: pd opens ibias
-Xnref_c vbn   vcn nref vss sg13_hv_nmos w=1u   l=1u   ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u  ; load cascode replica, 1/30
-Xnref   nref  vbn vss  vss sg13_hv_nmos w=6u   l=60u  ng=1 as=2.28p ad=2.28p ps=12.76u pd=12.76u ; load replica 1/30, area >= load: flicker
+Xsw_in  ibias pdb vbn  vss sg13_hv_nmos w=2u   l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  $ series switch: pd opens ibias
+Xnref_c vbn   vcn nref vss sg13_hv_nmos w=2u   l=2u   ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  $ load cascode replica, 1/30
+Xnref   nref  vbn vss  vss sg13_hv_nmos w=6u   l=60u  ng=1 as=2.28p ad=2.28p ps=12.76u pd=12.76u $ load replica 1/30, area >= load: flicker
 
 * ---- PMOS master, vbp, 1 uA ----
 * Xna is left uncascoded so the generator cannot rest with vcn at zero.
-Xna     vbp   vbn vss  vss sg13_hv_nmos w=2u   l=20u  ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  ; long L: output resistance
-Xpm_c   vbp   vcp pm   avdd sg13_hv_pmos w=2u  l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  ; CTIA cascode density
-Xpm     pm    vbp avdd avdd sg13_hv_pmos w=2u  l=10u  ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  ; long L: matching
+Xna     vbp   vbn vss  vss sg13_hv_nmos w=2u   l=20u  ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  $ long L: output resistance
+Xpm_c   vbp   vcp pm   avdd sg13_hv_pmos w=4u  l=1u   ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u  $ CTIA cascode density
+Xpm     pm    vbp avdd avdd sg13_hv_pmos w=2u  l=10u  ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  $ long L: matching
 
 * ---- vcp: PMOS low-voltage cascode bias, 1 uA ----
 * M1 source-drain 0.18 to 0.23 V over the corners
-Xnb     vcp   vbn vss  vss sg13_hv_nmos w=2u   l=20u  ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  ; long L: output resistance
-Xpcp_b  vcp   vcp pcp  avdd sg13_hv_pmos w=2u  l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  ; CTIA cascode density
-Xpcp_t  pcp   vcp avdd avdd sg13_hv_pmos w=1u  l=2u   ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u  ; triode: sets M1 vsd
+Xnb     vcp   vbn vss  vss sg13_hv_nmos w=2u   l=20u  ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  $ long L: output resistance
+Xpcp_b  vcp   vcp pcp  avdd sg13_hv_pmos w=4u  l=1u   ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u  $ CTIA cascode density
+Xpcp_t  pcp   vcp avdd avdd sg13_hv_pmos w=1u  l=2u   ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u  $ triode: sets M1 vsd
 
 * ---- vcn: NMOS low-voltage cascode bias, 1 uA ----
 * CTIA load drain 0.49 to 0.58 V, above its 0.35 to 0.41 V saturation
-Xpx     px    vbp avdd avdd sg13_hv_pmos w=2u  l=10u  ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  ; master copy
-Xpx_c   vcn   vcp px   avdd sg13_hv_pmos w=2u  l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  ; master cascode copy
-Xncn_t  vcn   vcn ncn  vss sg13_hv_nmos w=1u   l=1u   ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u  ; load cascode density
-Xncn_b  ncn   vcn vss  vss sg13_hv_nmos w=1u   l=30u  ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u  ; triode: sets load vds
+Xpx     px    vbp avdd avdd sg13_hv_pmos w=2u  l=10u  ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  $ master copy
+Xpx_c   vcn   vcp px   avdd sg13_hv_pmos w=4u  l=1u   ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u  $ master cascode copy
+Xncn_t  vcn   vcn ncn  vss sg13_hv_nmos w=2u   l=2u   ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  $ load cascode density
+Xncn_b  ncn   vcn vss  vss sg13_hv_nmos w=1u   l=30u  ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u  $ triode: sets load vds
 
 * ---- vbsh: 1 uA into a 2u/4u diode ----
 * vbsh 0.69 / 0.78 / 0.87 V (ff_hot / tt / ss_cold)
-Xpy     py    vbp avdd avdd sg13_hv_pmos w=2u  l=10u  ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  ; master copy
-Xpy_c   vbsh  vcp py   avdd sg13_hv_pmos w=2u  l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  ; master cascode copy
-Xnsh    vbsh  vbsh vss vss sg13_hv_nmos w=2u   l=4u   ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  ; hold amplifier unit device
+Xpy     py    vbp avdd avdd sg13_hv_pmos w=2u  l=10u  ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  $ master copy
+Xpy_c   vbsh  vcp py   avdd sg13_hv_pmos w=4u  l=1u   ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u  $ master cascode copy
+Xnsh    vbsh  vbsh vss vss sg13_hv_nmos w=2u   l=4u   ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  $ hold amplifier unit device
 
 * ---- vcm: two matched PMOS diodes, each in its own well ----
 * vcm = avdd/2 at about 0.1 uA; gate load only
-Xpcm_sw vt    pd  avdd avdd sg13_hv_pmos w=2u  l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  ; power-down switch
-Xpcm_t  vcm   vcm vt   vt   sg13_hv_pmos w=1u  l=40u  ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u  ; long L: about 0.1 uA
-Xpcm_b  vss   vss vcm  vcm  sg13_hv_pmos w=1u  l=40u  ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u  ; matched to the top one
+Xpcm_sw vt    pd  avdd avdd sg13_hv_pmos w=2u  l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  $ power-down switch
+Xpcm_t  vcm   vcm vt   vt   sg13_hv_pmos w=1u  l=40u  ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u  $ long L: about 0.1 uA
+Xpcm_b  vss   vss vcm  vcm  sg13_hv_pmos w=1u  l=40u  ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u  $ matched to the top one
 
 * ---- power-down clamps ----
 Xpd_bn  vbn   pd  vss  vss  sg13_hv_nmos w=1u  l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
