@@ -12,13 +12,13 @@ Xnref   nref  vbn vss  vss sg13_hv_nmos w=6u   l=60u  ng=1 as=2.28p ad=2.28p ps=
 
 * ---- PMOS master, vbp, 1 uA ----
 * Xna is left uncascoded so the generator cannot rest with vcn at zero.
-Xna     vbp   vbn vss  vss sg13_hv_nmos w=2u   l=20u  ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  $ long L: output resistance
+Xna     vbp   vbn vss  vss sg13_hv_nmos w=6u   l=60u  ng=1 as=2.28p ad=2.28p ps=12.76u pd=12.76u $ copy of the reference: vbsh accuracy
 Xpm_c   vbp   vcp pm   avdd sg13_hv_pmos w=4u  l=1u   ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u  $ CTIA cascode density
 Xpm     pm    vbp avdd avdd sg13_hv_pmos w=2u  l=10u  ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  $ long L: matching
 
 * ---- vcp: PMOS low-voltage cascode bias, 1 uA ----
 * M1 source-drain 0.18 to 0.23 V over the corners
-Xnb     vcp   vbn vss  vss sg13_hv_nmos w=2u   l=20u  ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  $ long L: output resistance
+Xnb     vcp   vbn vss  vss sg13_hv_nmos w=6u   l=60u  ng=1 as=2.28p ad=2.28p ps=12.76u pd=12.76u $ copy of the reference
 Xpcp_b  vcp   vcp pcp  avdd sg13_hv_pmos w=4u  l=1u   ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u  $ CTIA cascode density
 Xpcp_t  pcp   vcp avdd avdd sg13_hv_pmos w=1u  l=2u   ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u  $ triode: sets M1 vsd
 
@@ -36,10 +36,10 @@ Xpy_c   vbsh  vcp py   avdd sg13_hv_pmos w=4u  l=1u   ng=1 as=1.52p ad=1.52p ps=
 Xnsh    vbsh  vbsh vss vss sg13_hv_nmos w=2u   l=4u   ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  $ hold amplifier unit device
 
 * ---- vcm: two matched PMOS diodes, each in its own well ----
-* vcm = avdd/2 at about 0.1 uA; gate load only
+* vcm = avdd/2; gate load only
 Xpcm_sw vt    pd  avdd avdd sg13_hv_pmos w=2u  l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  $ power-down switch
-Xpcm_t  vcm   vcm vt   vt   sg13_hv_pmos w=1u  l=40u  ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u  $ long L: about 0.1 uA
-Xpcm_b  vss   vss vcm  vcm  sg13_hv_pmos w=1u  l=40u  ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u  $ matched to the top one
+Xpcm_t  vcm   vcm vt   vt   sg13_hv_pmos w=2u  l=20u  ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  $ 0.9 to 1.8 uA: settles in 2 us
+Xpcm_b  vss   vss vcm  vcm  sg13_hv_pmos w=2u  l=20u  ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  $ matched to the top one
 
 * ---- power-down clamps ----
 Xpd_bn  vbn   pd  vss  vss  sg13_hv_nmos w=1u  l=0.5u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u

@@ -55,11 +55,13 @@ Xgft3   cft3 sel3b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps
 Xgfb3   cfb3 sel3b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
 
 * ---- reset switch fb-g and its dummies on g ----
-* g sits at 2.2 to 3.1 V in reset, so the PMOS carries the switch; dummies are half size.
-Xrst_n   fb   rst  g    vss  sg13_hv_nmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-Xrst_p   fb   rstb g    avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u $ 1.2 kOhm at ss_cold
-Xrstd_n  g    rstb g    vss  sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u $ half-size dummy
-Xrstd_p  g    rst  g    avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ half-size dummy
+* g sits at 2.2 to 3.1 V in reset, so the PMOS carries the switch (2.3 kOhm at ss_cold).
+* The PMOS dummy is 0.55 of the switch, not half: g, with Cdec, takes the larger share of the
+* released channel charge. The run shows 0.6 fC or less at release over the corners.
+Xrst_n   fb   rst  g    vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.38p  ad=0.38p  ps=2.76u pd=2.76u
+Xrst_p   fb   rstb g    avdd sg13_hv_pmos w=4u   l=0.45u ng=1 as=1.52p  ad=1.52p  ps=8.76u pd=8.76u $ small: release charge
+Xrstd_n  g    rstb g    vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p  ad=0.19p  ps=1.76u pd=1.76u $ half-size dummy
+Xrstd_p  g    rst  g    avdd sg13_hv_pmos w=2.2u l=0.45u ng=1 as=0.836p ad=0.836p ps=5.16u pd=5.16u $ trimmed dummy
 
 * ---- detector reset switch din-vdet and its dummies on din ----
 * vdet is 0.8 to 1.4 V, so the NMOS carries the switch.
