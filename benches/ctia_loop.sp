@@ -11,8 +11,9 @@ dhow-ramp CTIA loop gain: reset and integrating loops at vdet 0.8 and 1.4 V
 * ------------------------------------------------------------------------------------------
 * one loop: supply, bias, detector, core and its loads
 * ------------------------------------------------------------------------------------------
-* The loop is broken between out (amplifier side) and fb. A bench-only 1 TH inductor from fb to
-* g holds the reset operating point when rst is open; it is open at every analysed frequency.
+* The loop is broken between out (amplifier side) and fb. A bench-only 1e15 H inductor from fb
+* to g holds the reset operating point when rst is open. It must be this large: at 1 Hz a 1 TH
+* inductor still couples as much of fb into g as Cf does through the detector's 1 GOhm.
 .subckt loop_rig out fb vdet_v=1.0 rst_on=1
 Vavdd avdd_s 0 {vdd}
 Ravdd avdd_s avdd 1
@@ -62,7 +63,7 @@ Rdrstb drstb_s drstb 1k
 
 Xcore avdd 0 din vdet g out fb vbp vcp vcn vbn sel0 sel1 sel2 sel3 sel0b sel1b sel2b sel3b
 + rst rstb drst drstb ctia_core
-Lhold fb g 1T
+Lhold fb g 1e15
 
 * the hold capacitors in track: 0.2 pF each to the hold amplifier's input near avdd/2
 Xcs_r out cs_n cap_cmim w=11.55u l=11.55u
