@@ -54,14 +54,17 @@ Xsfb3_p din  sel3b cfb3 avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps
 Xgft3   cft3 sel3b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ plate ground when unselected
 Xgfb3   cfb3 sel3b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
 
-* ---- reset switch fb-g and its dummies on g ----
+* ---- reset switch fb-g and its dummies ----
 * g sits at 2.2 to 3.1 V in reset, so the PMOS carries the switch (2.3 kOhm at ss_cold).
-* The PMOS dummy is 0.55 of the switch, not half: g, with Cdec, takes the larger share of the
-* released channel charge. The run shows 0.6 fC or less at release over the corners.
+* The release charge splits unevenly: g, with Cdec, takes the larger share, so the g-side dummy
+* is 0.55 of the switch and the fb-side one 0.33. The g side sets the release step (0.6 fC or
+* less over the corners); the fb side sets the kick on out in the first 20 ns after release.
 Xrst_n   fb   rst  g    vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.38p  ad=0.38p  ps=2.76u pd=2.76u
 Xrst_p   fb   rstb g    avdd sg13_hv_pmos w=4u   l=0.45u ng=1 as=1.52p  ad=1.52p  ps=8.76u pd=8.76u $ small: release charge
 Xrstd_n  g    rstb g    vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p  ad=0.19p  ps=1.76u pd=1.76u $ half-size dummy
 Xrstd_p  g    rst  g    avdd sg13_hv_pmos w=2.2u l=0.45u ng=1 as=0.836p ad=0.836p ps=5.16u pd=5.16u $ trimmed dummy
+Xrstf_n  fb   rstb fb   vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p  ad=0.19p  ps=1.76u pd=1.76u $ half-size dummy
+Xrstf_p  fb   rst  fb   avdd sg13_hv_pmos w=1.3u l=0.45u ng=1 as=0.494p ad=0.494p ps=3.36u pd=3.36u $ trimmed dummy
 
 * ---- detector reset switch din-vdet and its dummies on din ----
 * vdet is 0.8 to 1.4 V, so the NMOS carries the switch.
