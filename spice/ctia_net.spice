@@ -4,39 +4,40 @@
 .subckt ctia_net avdd vss din vdet g fb sel0 sel1 sel2 sel3 sel0b sel1b sel2b sel3b rst rstb drst drstb
 
 * ---- feedback capacitors, 15 units of 0.25 pF ----
-* Each Cf has switches on both plates; an unselected Cf has both plates grounded, so it
-* adds no stray capacitance from fb to din. Top plates face fb, bottom plates face din.
+* Each Cf has a switch on both plates, sized with its capacitance: 1.2 kOhm in all for Cf3 at
+* ss_cold, the same RC for the others. An unselected Cf has both plates grounded, so it adds no
+* stray capacitance from fb to din. Top plates face fb, bottom plates face din.
 
 * Cf0: 0.25 pF
 Xcf0_0  cft0 cfb0 cap_cmim w=12.91u l=12.91u
-Xsft0_n fb   sel0  cft0 vss  sg13_hv_nmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ fb side, out range 1.0 to 3.1 V
-Xsft0_p fb   sel0b cft0 avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ scaled with Cf
-Xsfb0_n din  sel0  cfb0 vss  sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u $ din side, 0.8 to 1.4 V
-Xsfb0_p din  sel0b cfb0 avdd sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
-Xgft0   cft0 sel0b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ plate ground when unselected
-Xgfb0   cfb0 sel0b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+Xsft0_n fb   sel0  cft0 vss  sg13_hv_nmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ TG for out 1.0 to 3.1 V, 2u per unit
+Xsft0_p fb   sel0b cft0 avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ TG for out 1.0 to 3.1 V, 2u per unit
+Xsfb0_n din  sel0  cfb0 vss  sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u $ carries din at 0.8 to 1.4 V
+Xsfb0_p din  sel0b cfb0 avdd sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ half the NMOS
+Xgft0   cft0 sel0b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ grounds an idle plate
+Xgfb0   cfb0 sel0b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ grounds an idle plate
 
 * Cf1: 0.5 pF
 Xcf1_0  cft1 cfb1 cap_cmim w=12.91u l=12.91u
 Xcf1_1  cft1 cfb1 cap_cmim w=12.91u l=12.91u
-Xsft1_n fb   sel1  cft1 vss  sg13_hv_nmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ fb side, out range 1.0 to 3.1 V
-Xsft1_p fb   sel1b cft1 avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ scaled with Cf
-Xsfb1_n din  sel1  cfb1 vss  sg13_hv_nmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ din side, 0.8 to 1.4 V
-Xsfb1_p din  sel1b cfb1 avdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u
-Xgft1   cft1 sel1b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ plate ground when unselected
-Xgfb1   cfb1 sel1b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+Xsft1_n fb   sel1  cft1 vss  sg13_hv_nmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ TG for out 1.0 to 3.1 V, 2u per unit
+Xsft1_p fb   sel1b cft1 avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ TG for out 1.0 to 3.1 V, 2u per unit
+Xsfb1_n din  sel1  cfb1 vss  sg13_hv_nmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ carries din at 0.8 to 1.4 V
+Xsfb1_p din  sel1b cfb1 avdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u $ half the NMOS
+Xgft1   cft1 sel1b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ grounds an idle plate
+Xgfb1   cfb1 sel1b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ grounds an idle plate
 
 * Cf2: 1 pF
 Xcf2_0  cft2 cfb2 cap_cmim w=12.91u l=12.91u
 Xcf2_1  cft2 cfb2 cap_cmim w=12.91u l=12.91u
 Xcf2_2  cft2 cfb2 cap_cmim w=12.91u l=12.91u
 Xcf2_3  cft2 cfb2 cap_cmim w=12.91u l=12.91u
-Xsft2_n fb   sel2  cft2 vss  sg13_hv_nmos w=8u l=0.45u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u $ fb side, out range 1.0 to 3.1 V
-Xsft2_p fb   sel2b cft2 avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u $ scaled with Cf
-Xsfb2_n din  sel2  cfb2 vss  sg13_hv_nmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ din side, 0.8 to 1.4 V
-Xsfb2_p din  sel2b cfb2 avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
-Xgft2   cft2 sel2b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ plate ground when unselected
-Xgfb2   cfb2 sel2b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+Xsft2_n fb   sel2  cft2 vss  sg13_hv_nmos w=8u l=0.45u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u $ TG for out 1.0 to 3.1 V, 2u per unit
+Xsft2_p fb   sel2b cft2 avdd sg13_hv_pmos w=8u l=0.45u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u $ TG for out 1.0 to 3.1 V, 2u per unit
+Xsfb2_n din  sel2  cfb2 vss  sg13_hv_nmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ carries din at 0.8 to 1.4 V
+Xsfb2_p din  sel2b cfb2 avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ half the NMOS
+Xgft2   cft2 sel2b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ grounds an idle plate
+Xgfb2   cfb2 sel2b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ grounds an idle plate
 
 * Cf3: 2 pF
 Xcf3_0  cft3 cfb3 cap_cmim w=12.91u l=12.91u
@@ -47,12 +48,12 @@ Xcf3_4  cft3 cfb3 cap_cmim w=12.91u l=12.91u
 Xcf3_5  cft3 cfb3 cap_cmim w=12.91u l=12.91u
 Xcf3_6  cft3 cfb3 cap_cmim w=12.91u l=12.91u
 Xcf3_7  cft3 cfb3 cap_cmim w=12.91u l=12.91u
-Xsft3_n fb   sel3  cft3 vss  sg13_hv_nmos w=16u l=0.45u ng=1 as=6.08p ad=6.08p ps=32.76u pd=32.76u $ fb side, out range 1.0 to 3.1 V
-Xsft3_p fb   sel3b cft3 avdd sg13_hv_pmos w=16u l=0.45u ng=1 as=6.08p ad=6.08p ps=32.76u pd=32.76u $ scaled with Cf
-Xsfb3_n din  sel3  cfb3 vss  sg13_hv_nmos w=8u l=0.45u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u $ din side, 0.8 to 1.4 V
-Xsfb3_p din  sel3b cfb3 avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u
-Xgft3   cft3 sel3b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ plate ground when unselected
-Xgfb3   cfb3 sel3b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u
+Xsft3_n fb   sel3  cft3 vss  sg13_hv_nmos w=16u l=0.45u ng=1 as=6.08p ad=6.08p ps=32.76u pd=32.76u $ TG for out 1.0 to 3.1 V, 2u per unit
+Xsft3_p fb   sel3b cft3 avdd sg13_hv_pmos w=16u l=0.45u ng=1 as=6.08p ad=6.08p ps=32.76u pd=32.76u $ TG for out 1.0 to 3.1 V, 2u per unit
+Xsfb3_n din  sel3  cfb3 vss  sg13_hv_nmos w=8u l=0.45u ng=1 as=3.04p ad=3.04p ps=16.76u pd=16.76u $ carries din at 0.8 to 1.4 V
+Xsfb3_p din  sel3b cfb3 avdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ half the NMOS
+Xgft3   cft3 sel3b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ grounds an idle plate
+Xgfb3   cfb3 sel3b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ grounds an idle plate
 
 * ---- reset switch fb-g and its dummies ----
 * g sits at 2.2 to 3.1 V in reset, so the PMOS carries the switch (2.3 kOhm at ss_cold).
@@ -67,13 +68,13 @@ Xrstf_n  fb   rstb fb   vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p  ad=0.19p
 Xrstf_p  fb   rst  fb   avdd sg13_hv_pmos w=1.3u l=0.45u ng=1 as=0.494p ad=0.494p ps=3.36u pd=3.36u $ trimmed dummy
 
 * ---- detector reset switch din-vdet and its dummies on din ----
-* vdet is 0.8 to 1.4 V, so the NMOS carries the switch.
+* vdet is 0.8 to 1.4 V, so the NMOS carries the switch. R_rst + R_drst is 3.0 kOhm at ss_cold.
 Xdrst_n  vdet drst  din vss  sg13_hv_nmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ 0.8 kOhm at ss_cold
-Xdrst_p  vdet drstb din avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u
+Xdrst_p  vdet drstb din avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ half the NMOS
 Xdrstd_n din  drstb din vss  sg13_hv_nmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ half-size dummy
 Xdrstd_p din  drst  din avdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u $ half-size dummy
 
-* ---- decoupling capacitor, 4 x 2.5 pF ----
+* ---- decoupling capacitor, 4 x 2.5 pF, top plates on g ----
 Xcdec0   g   din cap_cmim w=40.82u l=40.82u
 Xcdec1   g   din cap_cmim w=40.82u l=40.82u
 Xcdec2   g   din cap_cmim w=40.82u l=40.82u
