@@ -1,0 +1,173 @@
+// ------------------------------------------------------------
+// dhow_seq.sv : conversion sequencer of the dhow-ramp channel
+// ------------------------------------------------------------
+`timescale 1ns/1ps
+
+// Sequence table (clock edges; W = pd release, t0 = reset release,
+// E = t0 + END_SAMPLE, P = PERIOD)
+//
+//   step          edge          change
+//   en/rst_n low  async         pd rst drst az on; top_* in_* out_* off; held 00
+//   sync release  2 edges       two-flop synchroniser on clk
+//   pd release    W             pd off (rst drst az stay on)
+//   track         W+1 .. W+4    top_e, in_e, top_r, in_r on
+//   release       t0 = W+WAKE   rst drst off
+//   reset sample  t0+3          top_r off
+//                 t0+4          in_r off
+//   end sample    E = t0+100    top_e off
+//                 E+1           in_e off
+//   read reset    E+2           rst drst on
+//                 E+3           az off
+//                 E+4           out_r on
+//                 E+5           top_r on
+//                 E+15          held 01
+//                 E+25          top_r off; held 00
+//                 E+26          out_r off
+//   read end      E+27          out_e on
+//                 E+28          top_e on
+//                 E+38          held 10
+//                 E+48          top_e off; held 00
+//                 E+49          out_e off
+//   re-track      E+50          az on
+//                 E+51          top_e on
+//                 E+52          in_e on
+//                 E+53          top_r on
+//                 E+54          in_r on
+//   next release  E+55 = t0+P   rst drst off (P = 155)
+
+module dhow_seq #(
+  parameter int WAKE         = 150,  // pd release to reset release
+  parameter int RESET_SAMPLE = 3,    // reset release to top_r off
+  parameter int END_SAMPLE   = 100,  // reset release to top_e off
+  parameter int READ         = 20,   // clocks a capacitor is flipped onto vout
+  parameter int HELD         = 10    // held valid, last clocks of a read
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       en,
+  output logic       pd,
+  output logic       rst,
+  output logic       drst,
+  output logic       top_r,
+  output logic       in_r,
+  output logic       out_r,
+  output logic       top_e,
+  output logic       in_e,
+  output logic       out_e,
+  output logic       az,
+  output logic [1:0] held
+);
+
+  // Edge counts from reset release
+  localparam int E          = END_SAMPLE;
+  localparam int RST_ON     = E + 2;
+  localparam int AZ_OFF     = E + 3;
+  localparam int OUT_R_ON   = E + 4;
+  localparam int TOP_R_ON   = E + 5;
+  localparam int TOP_R_OFF  = TOP_R_ON + READ;
+  localparam int OUT_R_OFF  = TOP_R_OFF + 1;
+  localparam int OUT_E_ON   = TOP_R_OFF + 2;
+  localparam int TOP_E_ON   = TOP_R_OFF + 3;
+  localparam int TOP_E_OFF  = TOP_E_ON + READ;
+  localparam int OUT_E_OFF  = TOP_E_OFF + 1;
+  localparam int AZ_ON      = TOP_E_OFF + 2;
+  localparam int TOP_E_TRK  = AZ_ON + 1;
+  localparam int IN_E_TRK   = AZ_ON + 2;
+  localparam int TOP_R_TRK  = AZ_ON + 3;
+  localparam int IN_R_TRK   = AZ_ON + 4;
+  localparam int PERIOD     = AZ_ON + 5;
+  localparam int COUNT_BITS = $clog2((WAKE > PERIOD ? WAKE : PERIOD) + 1);
+
+  typedef enum logic [1:0] {POWER_DOWN, WAKING, CONVERTING} phase_t;
+
+  typedef struct packed {
+    logic       pd, rst, drst;
+    logic       top_r, in_r, out_r;
+    logic       top_e, in_e, out_e;
+    logic       az;
+    logic [1:0] held;
+  } drive_t;
+
+  // pd rst drst on, az on, every other switch off
+  localparam drive_t DRIVE_OFF = 12'b111_000_000_1_00;
+
+  logic                  arst_n;
+  logic                  sync_0, sync_1;
+  phase_t                phase, phase_next;
+  logic [COUNT_BITS-1:0] count, count_next;
+  drive_t                drive;
+
+  // Async reset, synchronised release
+  assign arst_n = en & rst_n;
+
+  always_ff @(posedge clk or negedge arst_n)
+    if (!arst_n) {sync_1, sync_0} <= 2'b00;
+    else         {sync_1, sync_0} <= {sync_0, 1'b1};
+
+  // Phase and count
+  always_comb begin
+    phase_next = phase;
+    count_next = count + 1'b1;
+    case (phase)
+      POWER_DOWN: begin
+        count_next = '0;
+        if (sync_1) phase_next = WAKING;
+      end
+      WAKING:
+        if (count == COUNT_BITS'(WAKE - 1)) begin
+          phase_next = CONVERTING;
+          count_next = '0;
+        end
+      default:
+        if (count == COUNT_BITS'(PERIOD - 1)) count_next = '0;
+    endcase
+  end
+
+  // Switch states for the clock after an edge
+  function automatic drive_t decode(phase_t p, logic [COUNT_BITS-1:0] c);
+    drive_t d;
+    int n;
+    n = int'(c);
+    d = DRIVE_OFF;
+    case (p)
+      POWER_DOWN: ;
+      WAKING: begin
+        d.pd    = 1'b0;
+        d.top_e = n >= 1;
+        d.in_e  = n >= 2;
+        d.top_r = n >= 3;
+        d.in_r  = n >= 4;
+      end
+      default: begin
+        d.pd    = 1'b0;
+        d.rst   = n >= RST_ON;
+        d.drst  = n >= RST_ON;
+        d.az    = n < AZ_OFF || n >= AZ_ON;
+        d.top_r = n < RESET_SAMPLE || (n >= TOP_R_ON && n < TOP_R_OFF) || n >= TOP_R_TRK;
+        d.in_r  = n < RESET_SAMPLE + 1 || n >= IN_R_TRK;
+        d.out_r = n >= OUT_R_ON && n < OUT_R_OFF;
+        d.top_e = n < E || (n >= TOP_E_ON && n < TOP_E_OFF) || n >= TOP_E_TRK;
+        d.in_e  = n < E + 1 || n >= IN_E_TRK;
+        d.out_e = n >= OUT_E_ON && n < OUT_E_OFF;
+        d.held  = {n >= TOP_E_OFF - HELD && n < TOP_E_OFF,
+                   n >= TOP_R_OFF - HELD && n < TOP_R_OFF};
+      end
+    endcase
+    return d;
+  endfunction
+
+  // Registered state and outputs
+  always_ff @(posedge clk or negedge arst_n)
+    if (!arst_n) begin
+      phase <= POWER_DOWN;
+      count <= '0;
+      drive <= DRIVE_OFF;
+    end else begin
+      phase <= phase_next;
+      count <= count_next;
+      drive <= decode(phase_next, count_next);
+    end
+
+  assign {pd, rst, drst, top_r, in_r, out_r, top_e, in_e, out_e, az, held} = drive;
+
+endmodule
