@@ -4,10 +4,10 @@ dhow-ramp channel: one conversion through the sequencer
 * ------------------------------------------------------------------------------------------
 .param csel=3
 .param vdet_v=1.0
-.param t_en=0.5u
-.param t_rel=15.75u                 $ reset release for t_en, from the sequencer's counts
-.param t_stop=31.8u
-.param avdd_from={vdd} t_avdd=1u dvdd_from=1 dvdd_to=1 t_dvdd=1u
+.param t_en=2u
+.param t_rel=17.25u                 $ reset release for t_en, from the sequencer's counts
+.param t_stop=34.2u
+.param avdd_from=0 t_avdd=1u dvdd_from=1 dvdd_to=1 t_dvdd=1u
 .include rig.inc
 
 * short steps after release: a bench-only source with corners every 2 ns
@@ -34,8 +34,10 @@ Rstep step_n 0 1meg
 .save time v(xdut.out) v(vout) v(din) v(vdet) i(vmeas) i(vavdd) v(xdut.rst_h) v(xdut.top_r_h)
 + v(xdut.top_e_h) v(held0) v(held1) v(csel_n)
 
+.tran 1n {t_stop} 0 20n
+
 .control
-tran 1n {t_stop} 0 20n
+run
 set wr_singlescale
 set wr_vecnames
 wrdata channel.txt v(xdut.out) v(vout) v(din) v(vdet) i(vmeas) i(vavdd) v(xdut.rst_h) v(xdut.top_r_h) v(xdut.top_e_h) v(held0) v(held1) v(csel_n)

@@ -14,17 +14,19 @@ dhow-ramp power-down current: en low, dvdd present, absent and late
 
 .save time i(vavdd)
 
+.tran 20n {t_stop} 0 100n
+
 .control
-tran 20n {t_stop} 0 100n
+run
 meas tran iq_present avg i(vavdd) from=50u to=60u
 alterparam dvdd_from=0
 alterparam dvdd_to=0
 reset
-tran 20n {t_stop} 0 100n
+run
 meas tran iq_absent avg i(vavdd) from=50u to=60u
 alterparam dvdd_to=1
 reset
-tran 20n {t_stop} 0 100n
+run
 meas tran iq_late avg i(vavdd) from=50u to=60u
 let present = -1e9*iq_present
 let absent = -1e9*iq_absent

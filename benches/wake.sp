@@ -5,16 +5,18 @@ dhow-ramp wake-up: en rising, three conversions at full scale
 * csel 0 is the most sensitive setting: bias drift d moves out by d/beta, beta about 0.085.
 .param csel=0
 .param vdet_v=1.0
-.param t_en=0.5u
-.param t_stop=62.8u
-.param avdd_from={vdd} t_avdd=1u dvdd_from=1 dvdd_to=1 t_dvdd=1u
+.param t_en=2u
+.param t_stop=67.4u
+.param avdd_from=0 t_avdd=1u dvdd_from=1 dvdd_to=1 t_dvdd=1u
 .include rig.inc
 
 .save time v(xdut.out) v(vout) v(din) v(vdet) i(vmeas) i(vavdd) v(xdut.rst_h) v(xdut.top_r_h)
 + v(xdut.top_e_h) v(held0) v(held1) v(csel_n) v(xdut.pd_h)
 
+.tran 2n {t_stop} 0 20n
+
 .control
-tran 2n {t_stop} 0 20n
+run
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(xdut.out) v(vout) v(din) v(vdet) i(vmeas) i(vavdd) v(xdut.rst_h) v(xdut.top_r_h) v(xdut.top_e_h) v(held0) v(held1) v(csel_n) v(xdut.pd_h)

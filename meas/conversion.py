@@ -21,7 +21,7 @@ COLUMNS = ["time", "v(xdut.out)", "v(vout)", "v(din)", "v(vdet)", "i(vmeas)", "i
            "v(xdut.rst_h)", "v(xdut.top_r_h)", "v(xdut.top_e_h)", "v(held0)", "v(held1)", "v(csel_n)"]
 UNIT_CF = 0.25e-12      # F, csel 0
 PERIOD = 100e-9         # s, clk
-CONVERSION = 155        # clocks, the sequencer's period
+CONVERSION = 166        # clocks, the sequencer's period
 
 
 @dataclasses.dataclass

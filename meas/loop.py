@@ -24,20 +24,23 @@ def return_ratio(va1, vb1, is2):
 def margin(frequency, loop):
     """Unity-gain frequency (Hz) and phase margin (deg) of a negative-feedback return ratio.
 
-    The phase is unwrapped from the lowest frequency, where a working loop has |T| > 1 and a
-    phase near 0. The first crossing of |T| through 1 from above counts."""
+    A loop may fall at low frequency too (a detector's shunt resistance puts a zero at DC in the
+    integrating loop), so the phase is judged from where |T| peaks: there a working loop has a
+    phase near 0, and the margin is taken at the first fall of |T| through 1 after the peak."""
     if frequency.size < 10 or np.any(np.diff(frequency) <= 0):
         raise MeasureError("the sweep needs at least 10 rising frequencies")
     magnitude = np.abs(loop)
-    if magnitude[0] <= 1:
-        raise MeasureError(f"loop gain is {magnitude[0]:.3g} at the lowest frequency: no loop to judge")
+    peak = int(np.argmax(magnitude))
+    if magnitude[peak] <= 1:
+        raise MeasureError(f"loop gain peaks at {magnitude[peak]:.3g}: no loop to judge")
     phase = np.degrees(np.unwrap(np.angle(loop)))
-    if abs(phase[0]) > 45:
-        raise MeasureError(f"loop phase is {phase[0]:.0f} deg at the lowest frequency: positive feedback or a wrong break")
-    below = np.nonzero(magnitude <= 1)[0]
+    phase -= 360.0 * np.round(phase[peak] / 360.0)
+    if abs(phase[peak]) > 60:
+        raise MeasureError(f"loop phase is {phase[peak]:.0f} deg where the gain peaks: positive feedback or a wrong break")
+    below = np.nonzero(magnitude[peak:] <= 1)[0]
     if below.size == 0:
         raise MeasureError("loop gain never falls to 1 in the sweep")
-    k = below[0]
+    k = peak + below[0]
     # log-linear interpolation between the two points around the crossing
     x0, x1 = np.log10(frequency[k - 1]), np.log10(frequency[k])
     y0, y1 = np.log10(magnitude[k - 1]), np.log10(magnitude[k])

@@ -23,24 +23,27 @@
 //                 E+15          held 01
 //                 E+25          top_r off; held 00
 //                 E+26          out_r off
-//   read end      E+27          out_e on
-//                 E+28          top_e on
-//                 E+38          held 10
-//                 E+48          top_e off; held 00
-//                 E+49          out_e off
-//   re-track      E+50          az on
-//                 E+51          top_e on
-//                 E+52          in_e on
-//                 E+53          top_r on
-//                 E+54          in_r on
-//   next release  E+55 = t0+P   rst drst off (P = 155)
+//   re-zero       E+27          az on
+//                 E+37          az off
+//   read end      E+38          out_e on
+//                 E+39          top_e on
+//                 E+49          held 10
+//                 E+59          top_e off; held 00
+//                 E+60          out_e off
+//   re-track      E+61          az on
+//                 E+62          top_e on
+//                 E+63          in_e on
+//                 E+64          top_r on
+//                 E+65          in_r on
+//   next release  E+66 = t0+P   rst drst off (P = 166)
 
 module dhow_seq #(
   parameter int WAKE         = 150,  // pd release to reset release
   parameter int RESET_SAMPLE = 3,    // reset release to top_r off
   parameter int END_SAMPLE   = 100,  // reset release to top_e off
   parameter int READ         = 20,   // clocks a capacitor is flipped onto vout
-  parameter int HELD         = 10    // held valid, last clocks of a read
+  parameter int HELD         = 10,   // held valid, last clocks of a read
+  parameter int REZERO       = 10    // az on between the two reads
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -66,8 +69,10 @@ module dhow_seq #(
   localparam int TOP_R_ON   = E + 5;
   localparam int TOP_R_OFF  = TOP_R_ON + READ;
   localparam int OUT_R_OFF  = TOP_R_OFF + 1;
-  localparam int OUT_E_ON   = TOP_R_OFF + 2;
-  localparam int TOP_E_ON   = TOP_R_OFF + 3;
+  localparam int AZ_MID_ON  = TOP_R_OFF + 2;
+  localparam int AZ_MID_OFF = AZ_MID_ON + REZERO;
+  localparam int OUT_E_ON   = AZ_MID_OFF + 1;
+  localparam int TOP_E_ON   = AZ_MID_OFF + 2;
   localparam int TOP_E_OFF  = TOP_E_ON + READ;
   localparam int OUT_E_OFF  = TOP_E_OFF + 1;
   localparam int AZ_ON      = TOP_E_OFF + 2;
@@ -142,7 +147,7 @@ module dhow_seq #(
         d.pd    = 1'b0;
         d.rst   = n >= RST_ON;
         d.drst  = n >= RST_ON;
-        d.az    = n < AZ_OFF || n >= AZ_ON;
+        d.az    = n < AZ_OFF || (n >= AZ_MID_ON && n < AZ_MID_OFF) || n >= AZ_ON;
         d.top_r = n < RESET_SAMPLE || (n >= TOP_R_ON && n < TOP_R_OFF) || n >= TOP_R_TRK;
         d.in_r  = n < RESET_SAMPLE + 1 || n >= IN_R_TRK;
         d.out_r = n >= OUT_R_ON && n < OUT_R_OFF;

@@ -21,7 +21,7 @@ def conversions(differences, csel=0, wake=0.5e-6, first_release=2e-6, bow=0.0, s
     cf = 0.25e-12 * 2 ** csel
     current = 1.2 * cf / 10e-6
     ideal = gain * current * 97 * PERIOD / cf
-    stop = first_release + 155 * PERIOD * len(differences) + 0.5e-6
+    stop = first_release + 166 * PERIOD * len(differences) + 0.5e-6
     time = np.unique(np.concatenate([np.linspace(0, stop, int(stop / 5e-9) + 1)]))
     out = np.full_like(time, 2.6)
     vout = np.full_like(time, 2.6)
@@ -32,7 +32,7 @@ def conversions(differences, csel=0, wake=0.5e-6, first_release=2e-6, bow=0.0, s
     held1 = np.zeros_like(time)
     for index, difference in enumerate(differences):
         difference = ideal if difference is None else difference
-        release = first_release + 155 * PERIOD * index
+        release = first_release + 166 * PERIOD * index
         end = release + 100 * PERIOD
         inside = (time >= release) & (time <= end)
         x = (time[inside] - release) / (end - release)
@@ -40,13 +40,13 @@ def conversions(differences, csel=0, wake=0.5e-6, first_release=2e-6, bow=0.0, s
         out[(time > end) & (time < end + 2 * PERIOD)] = 1.4    # held until the reset closes
         rst -= pulse(time, release, end + 2 * PERIOD, AVDD)
         top_r -= pulse(time, release + 3 * PERIOD, end + 5 * PERIOD, AVDD)
-        top_e -= pulse(time, end, end + 28 * PERIOD, AVDD)
-        reset_read, end_read = end + 15 * PERIOD, end + 38 * PERIOD
+        top_e -= pulse(time, end, end + 39 * PERIOD, AVDD)
+        reset_read, end_read = end + 15 * PERIOD, end + 49 * PERIOD
         if swap_held:
             reset_read, end_read = end_read, reset_read
         held0 += pulse(time, reset_read, reset_read + 10 * PERIOD, DVDD)
         held1 += pulse(time, end_read, end_read + 10 * PERIOD, DVDD)
-        vout = np.where((time > end + 27 * PERIOD) & (time < end + 49 * PERIOD), 2.6 - difference, vout)
+        vout = np.where((time > end + 38 * PERIOD) & (time < end + 60 * PERIOD), 2.6 - difference, vout)
     pd = AVDD - step(time, wake, AVDD)
     columns = {
         "time": time, "v(xdut.out)": out, "v(vout)": vout, "v(din)": np.full_like(time, 1.0005),

@@ -58,6 +58,15 @@ class ReturnRatio(unittest.TestCase):
         self.assertAlmostEqual(phase_margin, expected_margin, delta=0.5)
         self.assertAlmostEqual(crossing / expected_crossing, 1.0, delta=0.02)
 
+    def test_zero_at_dc(self):
+        s = 2j * np.pi * self.frequency
+        shunt = s / (s + 2 * np.pi * 40)        # a detector shunt's zero at DC, corner 40 Hz
+        loop = two_pole(self.frequency, 3000, 1e3, 5e6) * shunt
+        _, phase_margin = margin(self.frequency, return_ratio(*probes(loop, frequency=self.frequency)))
+        self.assertAlmostEqual(phase_margin, analytic_margin(3000, 1e3, 5e6)[1], delta=0.5)
+        with self.assertRaises(MeasureError):
+            margin(self.frequency, -loop)
+
     def test_second_pole_halved_is_seen(self):
         near = margin(self.frequency, two_pole(self.frequency, 3000, 1e3, 2.5e6))[1]
         far = margin(self.frequency, two_pole(self.frequency, 3000, 1e3, 5e6))[1]
