@@ -32,7 +32,8 @@ Vstep step_n 0 pwl(0 0 {t_rel-10n} 0 {t_rel-8n} 1m {t_rel-6n} 0 {t_rel-4n} 1m {t
 Rstep step_n 0 1meg
 
 .save time v(xdut.out) v(vout) v(din) v(vdet) i(vmeas) i(vavdd) v(xdut.rst_h) v(xdut.top_r_h)
-+ v(xdut.top_e_h) v(held0) v(held1) v(csel_n)
++ v(xdut.top_e_h) v(held0) v(held1) v(csel_n) v(xdut.xsh.xnet.g_az) v(xdut.xsh.xnet.g_or)
++ v(xdut.xsh.xnet.g_oe) v(xdut.xsh.xnet.g_ir) v(xdut.xsh.xnet.g_ie) v(xdut.xsh.xnet.tr) v(xdut.xsh.xnet.te)
 
 .tran 1n {t_stop} 0 20n
 
@@ -40,6 +41,6 @@ Rstep step_n 0 1meg
 run
 set wr_singlescale
 set wr_vecnames
-wrdata channel.txt v(xdut.out) v(vout) v(din) v(vdet) i(vmeas) i(vavdd) v(xdut.rst_h) v(xdut.top_r_h) v(xdut.top_e_h) v(held0) v(held1) v(csel_n)
+wrdata channel.txt v(xdut.out) v(vout) v(din) v(vdet) i(vmeas) i(vavdd) v(xdut.rst_h) v(xdut.top_r_h) v(xdut.top_e_h) v(held0) v(held1) v(csel_n) v(xdut.xsh.xnet.g_az) v(xdut.xsh.xnet.g_or) v(xdut.xsh.xnet.g_oe) v(xdut.xsh.xnet.g_ir) v(xdut.xsh.xnet.g_ie) v(xdut.xsh.xnet.tr) v(xdut.xsh.xnet.te)
 .endc
 .end

@@ -2,7 +2,8 @@
 # channel_post.py : figures of one conversion of the whole channel
 # ------------------------------------------------------------------------------------------
 """Post of the channel bench. Reads channel.txt and prints inl_pct, gain, debias_mv, i_avdd_ua
-and, for the design review, out_min_v."""
+and, for the design review, out_min_v, the hold capacitors' top-plate extremes and the longest
+overlap of two sample-and-hold switches that must never conduct together."""
 
 import os
 import sys
@@ -10,8 +11,13 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from meas import conversion  # noqa: E402
-from meas.wavefile import MeasureError, print_figure  # noqa: E402
+from meas import conversion, ramp  # noqa: E402
+from meas.wavefile import MeasureError, print_figure, read_table  # noqa: E402
+
+GATES = {"az": "v(xdut.xsh.xnet.g_az)", "out_r": "v(xdut.xsh.xnet.g_or)", "out_e": "v(xdut.xsh.xnet.g_oe)",
+         "in_r": "v(xdut.xsh.xnet.g_ir)", "in_e": "v(xdut.xsh.xnet.g_ie)"}
+CONFLICTS = [("az", "out_r"), ("az", "out_e"), ("out_r", "out_e"), ("in_r", "out_r"), ("in_e", "out_e")]
+PLATES = ["v(xdut.xsh.xnet.tr)", "v(xdut.xsh.xnet.te)"]
 
 
 def main(folder):
@@ -24,6 +30,17 @@ def main(folder):
     print_figure("slope_v_per_us", result.slope * 1e-6)
     print_figure("reset_level_v", result.reset_level)
     print_figure("end_level_v", result.end_level)
+
+    table = read_table(folder / "channel.txt", ["time", "v(xdut.rst_h)", *GATES.values(), *PLATES], minimum_rows=100)
+    time, supply = table["time"], float(max(table["v(xdut.rst_h)"]))
+    start = result.release - conversion.PERIOD * 150    # from the wake on
+    inside = time >= start
+    worst = ramp.worst(ramp.overlap(time[inside], table[GATES[a]][inside], table[GATES[b]][inside], supply / 2)
+                       for a, b in CONFLICTS)
+    print_figure("overlap_ns", 1e9 * worst)
+    plates = [table[name][inside] for name in PLATES]
+    print_figure("top_min_v", min(float(plate.min()) for plate in plates))
+    print_figure("top_max_v", max(float(plate.max()) for plate in plates))
 
 
 if __name__ == "__main__":

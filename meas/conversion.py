@@ -4,8 +4,9 @@
 """Finds the release, the two sampling instants and the two read levels in a channel waveform,
 and measures the ramp between them.
 
-Instants are taken at the avdd-level switch controls, at half the supply: release where rst
-falls, the reset and end samples where top_r and top_e fall after it. The read levels are vout
+Instants are taken at the avdd-level switch controls. Release is where rst has fallen to 10% of
+the supply, so the reset switch is open and the ramp has begun; the reset and end samples are
+where top_r and top_e fall through half the supply after it. The read levels are vout
 at the rising edges of held[0] and held[1], where the MCU would take them. The input charge is
 the current into din integrated between the two sampling instants, which is what the sampled
 difference holds."""
@@ -56,7 +57,7 @@ def analyse(path, after=0.0):
     if supply < 2.5 or logic < 0.9:
         raise MeasureError(f"controls never reach their levels (rst {supply:.3g} V, held {logic:.3g} V)")
 
-    release = ramp.first_crossing(time, table["v(xdut.rst_h)"], supply / 2, -1, after, "reset release")
+    release = ramp.first_crossing(time, table["v(xdut.rst_h)"], 0.1 * supply, -1, after, "reset release")
     reset_sample = ramp.first_crossing(time, table["v(xdut.top_r_h)"], supply / 2, -1, release, "reset sample")
     end_sample = ramp.first_crossing(time, table["v(xdut.top_e_h)"], supply / 2, -1, reset_sample, "end sample")
     reset_read = ramp.first_crossing(time, table["v(held0)"], logic / 2, +1, end_sample, "held[0] rise")

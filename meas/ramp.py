@@ -95,3 +95,19 @@ def worst(values, highest=True):
     if not values:
         raise MeasureError("no figure to pick the worst from")
     return max(values) if highest else min(values)
+
+
+def overlap(time, first, second, level):
+    """Longest stretch (s) in which both signals stand above level."""
+    both = (first > level) & (second > level)
+    if not np.any(both):
+        return 0.0
+    # intervals of both-high, with their ends interpolated on the sampled time axis
+    edges = np.diff(both.astype(int))
+    starts = list(np.nonzero(edges == 1)[0] + 1)
+    stops = list(np.nonzero(edges == -1)[0] + 1)
+    if both[0]:
+        starts.insert(0, 0)
+    if both[-1]:
+        stops.append(both.size - 1)
+    return float(max(time[stop] - time[start] for start, stop in zip(starts, stops)))

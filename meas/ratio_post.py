@@ -24,7 +24,7 @@ def transimpedance(path, expected_setting):
     if setting != expected_setting:
         raise MeasureError(f"{path.name} was run at csel {setting}, not {expected_setting}")
     time, supply = table["time"], float(max(table["v(xdut.rst_h)"]))
-    release = ramp.first_crossing(time, table["v(xdut.rst_h)"], supply / 2, -1, what="reset release")
+    release = ramp.first_crossing(time, table["v(xdut.rst_h)"], 0.1 * supply, -1, what="reset release")
     end = ramp.first_crossing(time, table["v(xdut.top_e_h)"], supply / 2, -1, release, "end sample")
     slope, _, _ = ramp.line_fit(time, table["v(xdut.out)"], release, end)
     current = ramp.charge(time, table["i(vmeas)"], release, end) / (end - release)

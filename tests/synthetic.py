@@ -54,6 +54,10 @@ def conversions(differences, csel=0, wake=0.5e-6, first_release=2e-6, bow=0.0, s
         "i(vavdd)": np.full_like(time, -40e-6), "v(xdut.rst_h)": rst, "v(xdut.top_r_h)": top_r,
         "v(xdut.top_e_h)": top_e, "v(held0)": held0, "v(held1)": held1,
         "v(csel_n)": np.full_like(time, float(csel)), "v(xdut.pd_h)": pd,
+        "v(xdut.xsh.xnet.g_az)": np.zeros_like(time), "v(xdut.xsh.xnet.g_or)": np.zeros_like(time),
+        "v(xdut.xsh.xnet.g_oe)": np.zeros_like(time), "v(xdut.xsh.xnet.g_ir)": np.zeros_like(time),
+        "v(xdut.xsh.xnet.g_ie)": np.zeros_like(time), "v(xdut.xsh.xnet.tr)": np.full_like(time, 1.6),
+        "v(xdut.xsh.xnet.te)": np.full_like(time, 1.7),
     }
     return columns, ideal
 

@@ -27,7 +27,7 @@ class Analyse(unittest.TestCase):
 
     def write(self, **options):
         columns, ideal = synthetic.conversions([None], first_release=RELEASE, **options)
-        synthetic.write(self.path, columns, conversion.COLUMNS)
+        synthetic.write(self.path, columns)
         return columns, ideal
 
     def post(self):
@@ -82,8 +82,11 @@ class Analyse(unittest.TestCase):
         self.write(gain=1.01)
         result = self.post()
         self.assertEqual(result.returncode, 0, result.stderr)
-        gain = float(result.stdout.split("gain = ")[1].split()[0])
-        self.assertAlmostEqual(gain, 1.01, delta=0.002)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+        self.assertAlmostEqual(float(figures["gain"]), 1.01, delta=0.002)
+        self.assertEqual(float(figures["overlap_ns"]), 0.0)
+        self.assertAlmostEqual(float(figures["top_min_v"]), 1.6, delta=1e-6)
+        self.assertAlmostEqual(float(figures["top_max_v"]), 1.7, delta=1e-6)
 
 
 if __name__ == "__main__":

@@ -70,6 +70,28 @@ class Edges(unittest.TestCase):
             ramp.first_crossing(self.time, self.pulse, 1.65, -1, after=6e-6)
 
 
+class Overlap(unittest.TestCase):
+    def setUp(self):
+        self.time = np.linspace(0, 1e-6, 100001)
+
+    def pulse(self, start, stop):
+        return np.where((self.time >= start) & (self.time < stop), 3.3, 0.0)
+
+    def test_known_overlap_both_orders(self):
+        first, second = self.pulse(100e-9, 300e-9), self.pulse(295e-9, 500e-9)
+        self.assertAlmostEqual(ramp.overlap(self.time, first, second, 1.65), 5e-9, delta=2e-11)
+        self.assertAlmostEqual(ramp.overlap(self.time, second, first, 1.65), 5e-9, delta=2e-11)
+
+    def test_break_before_make_is_zero(self):
+        first, second = self.pulse(100e-9, 300e-9), self.pulse(306e-9, 500e-9)
+        self.assertEqual(ramp.overlap(self.time, first, second, 1.65), 0.0)
+
+    def test_longest_of_two(self):
+        first = self.pulse(100e-9, 300e-9) + self.pulse(600e-9, 800e-9)
+        second = self.pulse(298e-9, 500e-9) + self.pulse(790e-9, 900e-9)
+        self.assertAlmostEqual(ramp.overlap(self.time, first, second, 1.65), 10e-9, delta=2e-11)
+
+
 class Gain(unittest.TestCase):
     def test_known_gain(self):
         time = np.linspace(0, 10e-6, 1001)
