@@ -5,6 +5,10 @@
 .include ../spice/dhow_ramp.spice
 .include seq_drive.inc
 
+* KLU: the channel's matrix (3,600 equations) factors 25 times faster than with the default
+* solver, and these decks run no .noise, which KLU would break.
+.options klu
+
 .param cf_nom={0.25p*pow(2, csel)}
 .param iph={1.2*cf_nom/10u}         $ full scale in the 10 us ramp
 
@@ -21,7 +25,7 @@ Xmref mref mref bench_s bench_s sg13_hv_pmos w=4u l=4u as=1.52p ad=1.52p ps=8.76
 Xmout ibias mref avdd avdd sg13_hv_pmos w=4u l=4u as=1.52p ad=1.52p ps=8.76u pd=8.76u
 
 * detector bias and photodiode: current source, 2 pF, 1 GOhm
-Vdet vdet_s 0 {vdet_v}
+Vdet vdet_s 0 pwl(0 {vdet_v*avdd_from/vdd} {t_avdd} {vdet_v})    $ comes up with the analog supply
 Rdet vdet_s vdet 1k
 Cdet_dec vdet 0 100p
 Iph vdet_s pd_a {iph}
