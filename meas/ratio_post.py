@@ -14,28 +14,31 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from meas import ramp  # noqa: E402
 from meas.wavefile import MeasureError, print_figure, read_table  # noqa: E402
 
-COLUMNS = ["time", "v(xdut.out)", "i(vmeas)", "v(xdut.rst_h)", "v(xdut.top_r_h)", "v(xdut.top_e_h)", "v(csel_n)"]
+CHANNELS = {"ratio_small.txt": ("xdut", "vmeas", "csel_n", 0), "ratio_large.txt": ("xdut3", "vmeas3", "csel3_n", 3)}
 
 
-def transimpedance(path, expected_setting):
+def transimpedance(path):
     """Slope of out over mean input current (V/s per A, i.e. 1/F) of one conversion."""
-    table = read_table(path, COLUMNS, minimum_rows=100)
-    setting = round(float(table["v(csel_n)"][-1]))
+    unit, meter, marker, expected_setting = CHANNELS[path.name]
+    columns = ["time", f"v({unit}.out)", f"i({meter})", f"v({unit}.rst_h)", f"v({unit}.top_e_h)", f"v({marker})"]
+    table = read_table(path, columns, minimum_rows=100)
+    setting = round(float(table[columns[5]][-1]))
     if setting != expected_setting:
         raise MeasureError(f"{path.name} was run at csel {setting}, not {expected_setting}")
-    time, supply = table["time"], float(max(table["v(xdut.rst_h)"]))
-    release = ramp.first_crossing(time, table["v(xdut.rst_h)"], 0.1 * supply, -1, what="reset release")
-    end = ramp.first_crossing(time, table["v(xdut.top_e_h)"], supply / 2, -1, release, "end sample")
-    slope, _, _ = ramp.line_fit(time, table["v(xdut.out)"], release, end)
-    current = ramp.charge(time, table["i(vmeas)"], release, end) / (end - release)
+    time, supply = table["time"], float(max(table[columns[3]]))
+    release = ramp.first_crossing(time, table[columns[3]], 0.1 * supply, -1, what="reset release")
+    end = ramp.first_crossing(time, table[columns[4]], supply / 2, -1, release, "end sample")
+    slope, _, _ = ramp.line_fit(time, table[columns[1]], release, end)
+    margin = 0.1 * (end - release)
+    current = ramp.charge(time, table[columns[2]], release + margin, end - margin) / (end - release - 2 * margin)
     if current <= 0:
         raise MeasureError(f"{path.name}: no input current")
     return -slope / current
 
 
 def main(folder):
-    small = transimpedance(folder / "ratio_small.txt", 0)
-    large = transimpedance(folder / "ratio_large.txt", 3)
+    small = transimpedance(folder / "ratio_small.txt")
+    large = transimpedance(folder / "ratio_large.txt")
     print_figure("cf_small_pf", 1e12 / small)
     print_figure("cf_large_pf", 1e12 / large)
     print_figure("slope_ratio", small / large)

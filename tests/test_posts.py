@@ -23,11 +23,17 @@ def figure(result, name):
 
 
 class Ratio(unittest.TestCase):
-    def write_pair(self, folder, small_gain=1.0, large_gain=1.0, small_csel=0, large_csel=3):
-        for name, csel, gain in (("ratio_small.txt", small_csel, small_gain), ("ratio_large.txt", large_csel, large_gain)):
+    def write_pair(self, folder, small_gain=1.0, large_gain=1.0, small_csel=0, large_csel=3, kick=0.0):
+        for name, unit, meter, marker, csel, gain in (("ratio_small.txt", "xdut", "vmeas", "csel_n", small_csel, small_gain),
+                                                      ("ratio_large.txt", "xdut3", "vmeas3", "csel3_n", large_csel, large_gain)):
             columns, _ = synthetic.conversions([None], csel=csel)
             columns["v(xdut.out)"] = 2.6 - gain * (2.6 - columns["v(xdut.out)"])
-            synthetic.write(Path(folder) / name, columns)
+            time = columns["time"]
+            columns["i(vmeas)"] = columns["i(vmeas)"] + kick * ((time > 2e-6) & (time < 2.02e-6))
+            renamed = {"time": columns["time"], f"v({unit}.out)": columns["v(xdut.out)"], f"i({meter})": columns["i(vmeas)"],
+                       f"v({unit}.rst_h)": columns["v(xdut.rst_h)"], f"v({unit}.top_e_h)": columns["v(xdut.top_e_h)"],
+                       f"v({marker})": columns["v(csel_n)"]}
+            synthetic.write(Path(folder) / name, renamed)
 
     def test_ideal_is_eight(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -35,6 +41,11 @@ class Ratio(unittest.TestCase):
             result = run("ratio_post.py", folder)
             self.assertEqual(result.returncode, 0, result.stderr)
             self.assertAlmostEqual(figure(result, "slope_ratio"), 8.0, delta=0.01)
+
+    def test_release_kick_current_left_out(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_pair(folder, kick=20e-6)
+            self.assertAlmostEqual(figure(run("ratio_post.py", folder), "slope_ratio"), 8.0, delta=0.01)
 
     def test_slope_error_is_seen(self):
         with tempfile.TemporaryDirectory() as folder:
