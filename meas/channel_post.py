@@ -5,14 +5,13 @@
 and, for the design review, out_min_v, the hold capacitors' top-plate extremes and the longest
 overlap of two sample-and-hold switches that must never conduct together."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from meas import conversion, ramp  # noqa: E402
-from meas.wavefile import MeasureError, print_figure, read_table  # noqa: E402
+from meas.wavefile import print_figure, read_table, run_post  # noqa: E402
 
 GATES = {"az": "v(xdut.xsh.xnet.g_az)", "out_r": "v(xdut.xsh.xnet.g_or)", "out_e": "v(xdut.xsh.xnet.g_oe)",
          "in_r": "v(xdut.xsh.xnet.g_ir)", "in_e": "v(xdut.xsh.xnet.g_ie)"}
@@ -44,8 +43,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(Path(os.environ.get("SIGNOFF_DIR", ".")))
-    except MeasureError as error:
-        print(f"channel_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post(main, "channel_post")

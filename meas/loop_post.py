@@ -6,7 +6,6 @@ lines op_err_<label>_mv of run.log, and prints pm_<label>_deg, fc_<label>_mhz an
 worst loop. No pm_deg is given if an operating point is off by more than 10 mV or missing."""
 
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -14,7 +13,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from meas.loop import margin, return_ratio  # noqa: E402
-from meas.wavefile import MeasureError, print_figure, read_table  # noqa: E402
+from meas.wavefile import MeasureError, print_figure, read_table, run_post  # noqa: E402
 
 OP_LIMIT_MV = 10.0
 
@@ -54,8 +53,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(Path(os.environ.get("SIGNOFF_DIR", ".")))
-    except MeasureError as error:
-        print(f"loop_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post(main, "loop_post")

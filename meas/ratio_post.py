@@ -5,14 +5,13 @@
 the least-squares slope of out from reset release to the end sample over the mean current into
 din in that window. Prints slope_ratio, csel 0 over csel 3 (ideally 8)."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from meas import ramp  # noqa: E402
-from meas.wavefile import MeasureError, print_figure, read_table  # noqa: E402
+from meas.wavefile import MeasureError, print_figure, read_table, run_post  # noqa: E402
 
 CHANNELS = {"ratio_small.txt": ("xdut", "vmeas", "csel_n", 0), "ratio_large.txt": ("xdut3", "vmeas3", "csel3_n", 3)}
 
@@ -45,8 +44,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(Path(os.environ.get("SIGNOFF_DIR", ".")))
-    except MeasureError as error:
-        print(f"ratio_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post(main, "ratio_post")

@@ -5,14 +5,13 @@
 falling through half the supply) to the first reset release. settle_err_pct is the first
 conversion's read difference against the third's, in % of full scale."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from meas import conversion, ramp  # noqa: E402
-from meas.wavefile import MeasureError, print_figure, read_table  # noqa: E402
+from meas.wavefile import print_figure, read_table, run_post  # noqa: E402
 
 CONVERSIONS = 3
 
@@ -34,8 +33,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        main(Path(os.environ.get("SIGNOFF_DIR", ".")))
-    except MeasureError as error:
-        print(f"wake_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post(main, "wake_post")

@@ -61,3 +61,15 @@ def print_figure(name, value, digits=6):
     if value is None or not math.isfinite(value):
         raise MeasureError(f"{name} has no finite value")
     print(f"{name} = {value:.{digits}g}")
+
+
+def run_post(main, name):
+    """Runs a bench post on $SIGNOFF_DIR; a measurement that can't be made exits non-zero."""
+    import os
+    import sys
+
+    try:
+        main(Path(os.environ.get("SIGNOFF_DIR", ".")))
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
