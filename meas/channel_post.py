@@ -37,7 +37,9 @@ def main(folder):
     worst = ramp.worst(ramp.overlap(time[inside], table[GATES[a]][inside], table[GATES[b]][inside], supply / 2)
                        for a, b in CONFLICTS)
     print_figure("overlap_ns", 1e9 * worst)
-    plates = [table[name][inside] for name in PLATES]
+    # plates from the end of the wake on: while the biases start they follow vcm up from 0 V
+    held = time >= result.release - conversion.PERIOD * 20
+    plates = [table[name][held] for name in PLATES]
     print_figure("top_min_v", min(float(plate.min()) for plate in plates))
     print_figure("top_max_v", max(float(plate.max()) for plate in plates))
 
