@@ -57,22 +57,32 @@ Xgfb3   cfb3 sel3b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps
 
 * ---- reset switch fb-g and its dummies ----
 * g sits at 2.2 to 3.1 V in reset, so the PMOS carries the switch (2.3 kOhm at ss_cold).
-* The release charge splits unevenly: g, with Cdec, takes the larger share, so the g-side dummy
-* is 0.55 of the switch and the fb-side one 0.33. The g side sets the release step (0.6 fC or
-* less over the corners); the fb side sets the kick on out in the first 20 ns after release.
+* The g side sets the release step. Its dummy must turn on after the switch has opened, so that
+* all its charge comes from g: it hangs on rst, which the driver switches a gate delay after rstb.
+* The fb side only kicks out. Its dummy has its own inverter from rstb, so it takes its charge
+* from out while the switch gives it; on rst it left a 7 mV dip at the release instant (csel 3).
+* Both are trimmed in the channel, whose shifters switch in 0.2 to 0.3 ns: g then takes less of
+* the charge than with 1 ns edges, where 0.55 of the switch had been right.
 Xrst_n   fb   rst  g    vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.38p  ad=0.38p  ps=2.76u pd=2.76u
 Xrst_p   fb   rstb g    avdd sg13_hv_pmos w=4u   l=0.45u ng=1 as=1.52p  ad=1.52p  ps=8.76u pd=8.76u $ small: release charge
 Xrstd_n  g    rstb g    vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p  ad=0.19p  ps=1.76u pd=1.76u $ half-size dummy
-Xrstd_p  g    rst  g    avdd sg13_hv_pmos w=2.2u l=0.45u ng=1 as=0.836p ad=0.836p ps=5.16u pd=5.16u $ trimmed dummy
+Xrstd_p  g    rst  g    avdd sg13_hv_pmos w=1.95u l=0.45u ng=1 as=0.741p ad=0.741p ps=4.66u pd=4.66u $ trimmed in the channel
 Xrstf_n  fb   rstb fb   vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p  ad=0.19p  ps=1.76u pd=1.76u $ half-size dummy
-Xrstf_p  fb   rst  fb   avdd sg13_hv_pmos w=1.3u l=0.45u ng=1 as=0.494p ad=0.494p ps=3.36u pd=3.36u $ trimmed dummy
+Xrstf_p  fb   rstf fb   avdd sg13_hv_pmos w=1.6u l=0.45u ng=1 as=0.608p ad=0.608p ps=3.96u pd=3.96u $ trimmed in the channel
+Xrsti_p  rstf rstb avdd avdd sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.76p  ad=0.76p  ps=4.76u pd=4.76u $ fast fall: with the switch
+Xrsti_n  rstf rstb vss  vss  sg13_hv_nmos w=2u   l=0.45u ng=1 as=0.76p  ad=0.76p  ps=4.76u pd=4.76u
 
 * ---- detector reset switch din-vdet and its dummies on din ----
 * vdet is 0.8 to 1.4 V, so the NMOS carries the switch. R_rst + R_drst is 3.0 kOhm at ss_cold.
+* The NMOS dummy has its own inverter from drst, so it turns on only after the switch has opened.
+* On drstb, which the driver switches a gate delay before drst, it drew its charge through the
+* closed switch from vdet and left 0.7 fC on din.
 Xdrst_n  vdet drst  din vss  sg13_hv_nmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ 0.8 kOhm at ss_cold
 Xdrst_p  vdet drstb din avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ half the NMOS
-Xdrstd_n din  drstb din vss  sg13_hv_nmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ half-size dummy
+Xdrstd_n din  drstd din vss  sg13_hv_nmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ half-size dummy
 Xdrstd_p din  drst  din avdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u $ half-size dummy
+Xdrsti_p drstd drst avdd avdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u $ trips at 1.2 to 1.4 V,
+Xdrsti_n drstd drst vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u $ after the switch opens
 
 * ---- decoupling capacitor, 4 x 2.5 pF, top plates on g ----
 Xcdec0   g   din cap_cmim w=40.82u l=40.82u
@@ -89,5 +99,7 @@ Xpar_t2  cft2 vss cparasitic c=5f
 Xpar_b2  cfb2 vss cparasitic c=5f
 Xpar_t3  cft3 vss cparasitic c=5f
 Xpar_b3  cfb3 vss cparasitic c=5f
+Xpar_rf  rstf  vss cparasitic c=2f
+Xpar_dd  drstd vss cparasitic c=2f
 
 .ends ctia_net
