@@ -5,34 +5,72 @@
 * ------------------------------------------------------------
 * break-before-make gate
 * ------------------------------------------------------------
-* g and gb drive one transmission gate. g rises only while x is high and every
-* partner reports free; free rises 5 to 10 ns after g falls and drops at once
-* when g rises. Unused partner inputs are tied to avdd.
-.subckt sh_bbm avdd vss x f1 f2 f3 g gb free
+* g and gb drive one transmission gate, at once or through sh_slew. g rises only
+* while x is high and every partner reports free. free watches the switch's own
+* NMOS gate (sense): it rises 5 to 10 ns after sense has fallen and drops as
+* sense rises. Unused partner inputs are tied to avdd.
+.subckt sh_bbm avdd vss x f1 f2 f3 g gb sense free
 
 * enable, nand of command and partners
-Xna  gb   x    avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u
-Xnb  gb   f1   avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u
-Xnc  gb   f2   avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u
-Xnd  gb   f3   avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u
-Xn1  gb   x    s1   vss  sg13_hv_nmos w=2u l=0.45u as=0.76p ad=0.76p ps=4.76u pd=4.76u  $ stack of four: double width
-Xn2  s1   f1   s2   vss  sg13_hv_nmos w=2u l=0.45u as=0.76p ad=0.76p ps=4.76u pd=4.76u
-Xn3  s2   f2   s3   vss  sg13_hv_nmos w=2u l=0.45u as=0.76p ad=0.76p ps=4.76u pd=4.76u
-Xn4  s3   f3   vss  vss  sg13_hv_nmos w=2u l=0.45u as=0.76p ad=0.76p ps=4.76u pd=4.76u
+Xna  gb   x     avdd avdd sg13_hv_pmos w=1u   l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u
+Xnb  gb   f1    avdd avdd sg13_hv_pmos w=1u   l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u
+Xnc  gb   f2    avdd avdd sg13_hv_pmos w=1u   l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u
+Xnd  gb   f3    avdd avdd sg13_hv_pmos w=1u   l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u
+Xn1  gb   x     s1   vss  sg13_hv_nmos w=2u   l=0.45u as=0.76p ad=0.76p ps=4.76u pd=4.76u $ stack of four: double width
+Xn2  s1   f1    s2   vss  sg13_hv_nmos w=2u   l=0.45u as=0.76p ad=0.76p ps=4.76u pd=4.76u
+Xn3  s2   f2    s3   vss  sg13_hv_nmos w=2u   l=0.45u as=0.76p ad=0.76p ps=4.76u pd=4.76u
+Xn4  s3   f3    vss  vss  sg13_hv_nmos w=2u   l=0.45u as=0.76p ad=0.76p ps=4.76u pd=4.76u
 
 * switch drive
-Xgp  g    gb   avdd avdd sg13_hv_pmos w=2u l=0.45u as=0.76p ad=0.76p ps=4.76u pd=4.76u
-Xgn  g    gb   vss  vss  sg13_hv_nmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u
+Xgp  g    gb    avdd avdd sg13_hv_pmos w=2u   l=0.45u as=0.76p ad=0.76p ps=4.76u pd=4.76u
+Xgn  g    gb    vss  vss  sg13_hv_nmos w=1u   l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u
 
 * dead time, slow rise only
-Xdp  dl   g    avdd avdd sg13_hv_pmos w=0.5u l=4u as=0.19p ad=0.19p ps=1.76u pd=1.76u $ weak pull-up sets the delay
-Xdn  dl   g    vss  vss  sg13_hv_nmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u
-Xdc  dl   vss  cap_cmim w=5u l=5u                                                        $ delay capacitor, 38 fF
-Xbp  db   dl   avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u
-Xbn  db   dl   vss  vss  sg13_hv_nmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u
-Xfp  free db   avdd avdd sg13_hv_pmos w=2u l=0.45u as=0.76p ad=0.76p ps=4.76u pd=4.76u
-Xfn  free db   vss  vss  sg13_hv_nmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u
+* dl crosses the next inverter over ns, so that inverter is long: a 1u/0.45u
+* pair drew 200 uA of crowbar at ff_hot, and the CTIA output follows the
+* supply dip by 0.03% FS when in_r's free rises during the ramp.
+Xdp  dl   sense avdd avdd sg13_hv_pmos w=0.5u l=4u    as=0.19p ad=0.19p ps=1.76u pd=1.76u $ weak pull-up sets the delay
+Xdn  dl   sense vss  vss  sg13_hv_nmos w=1u   l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u
+Xdc  dl   vss   cap_cmim w=5u l=5u                                                          $ delay capacitor, 38 fF
+Xbp  db   dl    avdd avdd sg13_hv_pmos w=0.5u l=2u    as=0.19p ad=0.19p ps=1.76u pd=1.76u $ long: little crowbar
+Xbn  db   dl    vss  vss  sg13_hv_nmos w=0.5u l=2u    as=0.19p ad=0.19p ps=1.76u pd=1.76u
+Xfp  free db    avdd avdd sg13_hv_pmos w=1u   l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u $ two gate loads
+Xfn  free db    vss  vss  sg13_hv_nmos w=0.5u l=0.45u as=0.19p ad=0.19p ps=1.76u pd=1.76u
 .ends sh_bbm
+
+* ------------------------------------------------------------
+* slow turn-off
+* ------------------------------------------------------------
+* g and gb follow gf and gbf through equal resistors with one capacitor
+* between them, so they fall and rise as mirror images (g + gb stays near avdd)
+* with a time constant of 60 / 95 / 150 ns (ff_hot / tt / ss_cold). The NMOS and
+* PMOS halves then let go together near mid-supply, their overlap charges cancel,
+* and the channel charge leaves while the switch still conducts, slowly enough
+* for the CTIA loop to follow. Turn-on is fast through the two clamps.
+.subckt sh_slew avdd vss gf gbf g gb
+Xrg  gf   g     vss  rhigh w=0.5u l=200u                                                    $ 590 kOhm
+Xrgb gbf  gb    vss  rhigh w=0.5u l=200u
+Xcg  g    gb    cap_cmim w=6.3u l=6.3u                                                      $ 60 fF, seen doubled
+Xonp g    gbf   avdd avdd sg13_hv_pmos w=1u   l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u $ turn-on clamps
+Xonn gb   gf    vss  vss  sg13_hv_nmos w=1u   l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u
+Xwg  g    vss   cparasitic c=5f
+Xwgb gb   vss   cparasitic c=5f
+.ends sh_slew
+
+* ------------------------------------------------------------
+* top switch drive
+* ------------------------------------------------------------
+* Both edges are made here from a, one inverter apart, so they start together;
+* the shifter's own complement arrives about 1 ns after its true output.
+.subckt sh_top_drive avdd vss a g gb
+Xap  ab   a     avdd avdd sg13_hv_pmos w=1u   l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u
+Xan  ab   a     vss  vss  sg13_hv_nmos w=0.5u l=0.45u as=0.19p ad=0.19p ps=1.76u pd=1.76u
+Xbp  gbf  a     avdd avdd sg13_hv_pmos w=1u   l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u
+Xbn  gbf  a     vss  vss  sg13_hv_nmos w=0.5u l=0.45u as=0.19p ad=0.19p ps=1.76u pd=1.76u
+Xcp  gf   ab    avdd avdd sg13_hv_pmos w=1u   l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u
+Xcn  gf   ab    vss  vss  sg13_hv_nmos w=0.5u l=0.45u as=0.19p ad=0.19p ps=1.76u pd=1.76u
+Xsl  avdd vss   gf   gbf  g    gb   sh_slew
+.ends sh_top_drive
 
 * ------------------------------------------------------------
 * capacitors and switches
@@ -44,27 +82,36 @@ Xfn  free db   vss  vss  sg13_hv_nmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd
 * Partners that must never conduct together: az with out_r and out_e, out_r with
 * out_e, and each in_x with its out_x. The complements of az, in_* and out_* are
 * left unused because each gate makes its own.
-Xgaz avdd vss az    fr_or fr_oe avdd  g_az  gb_az  fr_az  sh_bbm
-Xgir avdd vss in_r  fr_or avdd  avdd  g_ir  gb_ir  fr_ir  sh_bbm
-Xgie avdd vss in_e  fr_oe avdd  avdd  g_ie  gb_ie  fr_ie  sh_bbm
-Xgor avdd vss out_r fr_az fr_ir fr_oe g_or  gb_or  fr_or  sh_bbm
-Xgoe avdd vss out_e fr_az fr_ie fr_or g_oe  gb_oe  fr_oe  sh_bbm
+Xgaz avdd vss az    fr_or fr_oe avdd  g_az  gb_az  g_az  fr_az  sh_bbm
+Xgir avdd vss in_r  fr_or avdd  avdd  gf_ir gbf_ir g_ir  fr_ir  sh_bbm
+Xgie avdd vss in_e  fr_oe avdd  avdd  gf_ie gbf_ie g_ie  fr_ie  sh_bbm
+Xgor avdd vss out_r fr_az fr_ir fr_oe g_or  gb_or  g_or  fr_or  sh_bbm
+Xgoe avdd vss out_e fr_az fr_ie fr_or g_oe  gb_oe  g_oe  fr_oe  sh_bbm
+
+* slow turn-off of the switches that open during the ramp
+* top_r opens at the reset sample and in_r one clock later, both while the CTIA
+* integrates; with 1 ns edges they kicked its output by up to 1.2% FS. The
+* top_x pair is driven from top_x alone, so top_rb and top_eb are left unused.
+Xsir avdd vss gf_ir gbf_ir g_ir  gb_ir  sh_slew
+Xsie avdd vss gf_ie gbf_ie g_ie  gb_ie  sh_slew
+Xdtr avdd vss top_r g_tr   gb_tr sh_top_drive
+Xdte avdd vss top_e g_te   gb_te sh_top_drive
 
 * sampling capacitors, top plate on inn side
 Xcr  tr   pr   cap_cmim w=11.55u l=11.55u                                               $ 0.2 pF, kT/C 144 uV
 Xce  te   pe   cap_cmim w=11.55u l=11.55u
 
-* top switches, straight from the shifters: they set the sampling instant
-Xtrn tr   top_r  inn  vss  sg13_hv_nmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u $ small: injection onto Cs
-Xtrp tr   top_rb inn  avdd sg13_hv_pmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u
-Xten te   top_e  inn  vss  sg13_hv_nmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u
-Xtep te   top_eb inn  avdd sg13_hv_pmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u
+* top switches: they set the sampling instant, 20 to 30 ns after top_x falls
+Xtrn tr   g_tr  inn  vss  sg13_hv_nmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u $ small: injection onto Cs
+Xtrp tr   gb_tr inn  avdd sg13_hv_pmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u
+Xten te   g_te  inn  vss  sg13_hv_nmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u
+Xtep te   gb_te inn  avdd sg13_hv_pmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u
 
 * input switches
-Xirn pr   g_ir  vin  vss  sg13_hv_nmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u
-Xirp pr   gb_ir vin  avdd sg13_hv_pmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u
-Xien pe   g_ie  vin  vss  sg13_hv_nmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u
-Xiep pe   gb_ie vin  avdd sg13_hv_pmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u
+Xirn pr   g_ir  vin  vss  sg13_hv_nmos w=0.5u l=0.45u as=0.19p ad=0.19p ps=1.76u pd=1.76u $ half size: charge onto the CTIA output
+Xirp pr   gb_ir vin  avdd sg13_hv_pmos w=0.5u l=0.45u as=0.19p ad=0.19p ps=1.76u pd=1.76u
+Xien pe   g_ie  vin  vss  sg13_hv_nmos w=0.5u l=0.45u as=0.19p ad=0.19p ps=1.76u pd=1.76u
+Xiep pe   gb_ie vin  avdd sg13_hv_pmos w=0.5u l=0.45u as=0.19p ad=0.19p ps=1.76u pd=1.76u
 
 * flip switches
 Xorn pr   g_or  vout vss  sg13_hv_nmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u
