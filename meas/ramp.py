@@ -70,9 +70,16 @@ def inl_pct(time, signal, start, stop, full_scale=FULL_SCALE):
 
 
 def charge(time, current, start, stop):
-    """Integral of current from start to stop (trapezoids on the uniform grid)."""
-    grid, values = uniform(time, current, start, stop)
-    return float(np.trapezoid(values, grid))
+    """Integral of current from start to stop, by trapezoids on the simulator's own points.
+
+    The points crowd where the current spikes (switch charge at din), so a uniform grid would
+    misread those spikes; the two ends are interpolated."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the waveform")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    values = np.concatenate([[np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]])
+    return float(np.trapezoid(values, points))
 
 
 def gain(reset_level, end_level, input_charge, capacitance):
