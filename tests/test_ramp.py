@@ -103,7 +103,8 @@ class Gain(unittest.TestCase):
         self.assertLess(ramp.gain(1.3, 2.5, charge, 0.25e-12), 0)
 
     def test_charge_of_a_narrow_spike(self):
-        time = np.unique(np.concatenate([np.linspace(0, 1e-6, 101), np.linspace(500e-9, 500.4e-9, 41)]))
+        spike = np.linspace(500e-9, 500.4e-9, 41)
+        time = np.unique(np.concatenate([np.linspace(0, 1e-6, 101), spike, [499.999e-9, 500.401e-9]]))
         current = np.where((time >= 500e-9) & (time <= 500.4e-9), 1e-6, 0.0)     # 0.4 fC in 0.4 ns
         self.assertAlmostEqual(ramp.charge(time, current, 0, 1e-6) / 0.4e-15, 1.0, delta=0.05)
         self.assertAlmostEqual(ramp.charge(time, current, 0, 0.4e-6), 0.0)
