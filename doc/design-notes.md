@@ -19,6 +19,9 @@ Figures are from schematic simulations at the corner named.
 | A0 of 1980 at the top of the ramp, ff_hot | drain-to-bulk conductance of the NMOS cascode at 2.5 V drain-source | cascode L = 2u and a 120u/1u PMOS cascode, A0 2900 |
 | 5 fC release charge with an 8u reset switch and a half-size dummy | g, with Cdec on it, takes more than half the channel charge | 4u switch with a 0.55 dummy, 0.6 fC or less |
 | 14 mV kick on out at release (0.9% at the first ramp point) | the reset switch's fb-side charge lands on out | a 0.33 dummy on the fb side, 0.14% |
+| Release step of -0.72% FS (tt) and -0.87% (ff_hot) at csel 0 in the channel; out settles 9.8 mV above its reset level | the dummies had been trimmed with 1 ns bench edges; with the shifters' 0.2 to 0.3 ns edges g takes less of the reset switch's charge, so the 0.55 g-side dummy removed 1.8 fC too much | g-side dummy retrimmed in the channel to 0.49 of the switch; -0.13% to +0.19% over the corners |
+| 0.7 fC left on din at release | the drst NMOS dummy hung on drstb, which the driver switches a gate delay before drst, so it drew its charge from vdet through the still-closed switch | the dummy has its own inverter from drst |
+| 7 mV dip on out at the release instant at csel 3 (-0.60% at the first fit point) | the fb-side dummy on rst turned on 0.15 ns after the switch had put its charge on out | fb-side dummy driven by its own inverter from rstb and retrimmed to 1.6u; -0.18% |
 | Loop bench phase of 150 deg at 1 Hz | a 1 TH hold inductor still couples into g as much as Cf does at 1 Hz | 1e15 H bench inductor |
 | Phase-margin post rejected every integrating loop | the detector's 1 GOhm shunt puts a zero at DC, so the phase is +89 deg at 1 Hz | the margin is judged from the frequency where the loop gain peaks |
 
@@ -31,6 +34,10 @@ Figures are from schematic simulations at the corner named.
 | End sample read straight after the reset sample: 0.67% error, top plate at 2.94 V | inn keeps top_r's turn-off charge and vout starts from the reset level | az re-zero for 10 clocks between the two reads; the conversion grows to 166 clocks |
 | Reads took 0.64 to 0.78 us with vcm from bias_gen | the input pair kicks the weak vcm, and part of each kick leaks away | a vcm hold switch, opened with in_e, isolates the held reference with 2 pF |
 | 1.23% error in a read transient | the bench left top_r's drive on through the end read | bench fixed |
+| INL 1.19% at csel 0, ff_hot, from 1 ns spikes on out when top_r and in_r open | the shifter's complement arrives about 1 ns late, so the NMOS and PMOS halves let go apart; in_r's charge lands on the CTIA output because Cs_r floats | mirror-image gate ramps of about 95 ns (tt) built from one edge, input switches 0.5u; events 0.07% or less |
+| Read difference error -0.033% (tt) with 10 ns top-switch ramps | not isolated; the error fell steadily as the ramps got slower | 95 ns ramps, -0.009% |
+| A slow turn-on would have pushed Cs_e's re-track past the next release at ss_cold | the ramp resistor acted on both edges | turn-on clamps, 1 to 2 ns |
+| 0.035% dip on out when in_r's free signal rose during the ramp (ff_hot) | 200 uA crowbar in the 1u/0.45u dead-time inverter, and the CTIA output follows the supply | 0.5u/2u inverter, 0.007% |
 
 ## 4. Level shifter and supply detector
 
@@ -44,6 +51,10 @@ Figures are from schematic simulations at the corner named.
 | what failed | cause | fix |
 |---|---|---|
 | Channel operating point failed (NaN) | with pd on, or with every control low as the sequencer's bridges give at t = 0, many nodes are held only by off devices | the channel benches power the analog supply up from 0 V, as a real start does, and enable after 2 us |
+| The channel at ss_cold ran 4 us in 15 minutes | the default sparse solver spent 33 ms a factorisation on 3,600 equations, and the detector bias, present before avdd, fed the analog rail through junctions | KLU in the transient decks (25 times faster), and the detector bias rises with avdd |
+| Slope ratio read 7.77 at tt | the mean input current included the detector capacitance's displacement current from the switch charge at release and at the end sample | the current is averaged over the middle 80% of the ramp; 7.998 |
+| Gain read 0.1 to 0.3% low | the input charge was integrated on a uniform 1 ns grid, which misreads the sub-ns current spikes at din | integrated on the simulator's own points |
+| Ratio and power-down decks failed after alterparam and reset | the cosimulated sequencer does not survive a reset ("mismatched co-simulator input counts") | the ratio runs the 0.25 pF and 2 pF channels side by side on one sequencer; power-down runs its three supply orders as stretches of one transient |
 
 ## 6. Logic
 
