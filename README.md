@@ -46,7 +46,35 @@ takes 166 clocks of a 10 MHz clock; its table is at the head of the source.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from the schematics (no block is drawn yet), simulated in ngspice at the
+corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 85 C). The runs were
+`signoff sim signoff/dhow_ramp.toml channel ratio wake pd ctia_loop ctia_noise sh_loop startup`
+on the current sources; the channel figures are for full-scale input at each of the four settings.
+The worst value over the runs is given, with where it occurs.
+
+| row | limit | worst (schematic) | at |
+|---|---|---|---|
+| inl (channel.inl_pct) | at most 1% FS | 0.21% | ss_cold, csel 2 |
+| inl_stretch | at most 0.5% FS | 0.21% | ss_cold, csel 2 |
+| slope_ratio (ratio.slope_ratio) | 7.76 to 8.24 | 7.977 to 7.999 | ff_hot / tt |
+| slope_ratio_mismatch, 20 samples | 7.76 to 8.24 | 7.984 to 8.012 | tt |
+| ctia_pm (ctia_loop.pm_deg) | at least 55 deg | 76.8 deg | ss_cold, csel 3 |
+| ctia_noise (ctia_noise.vn_1k_nv, .noise estimate) | at most 100 nV/rtHz | 52.4 nV/rtHz | ff_hot |
+| wake_time (wake.t_wake_us) | at most 20 us | 15.0 us | every corner |
+| wake_settle (wake.settle_err_pct, csel 0) | at most 0.2% FS | 0.0066% | tt |
+| pd_current (pd.i_avdd_na) | at most 100 nA | 15.8 nA | ff_hot |
+| active_current (channel.i_avdd_ua) | at most 160 uA | 78.4 uA | tt, csel 3 |
+| debias (channel.debias_mv) | at most 3 mV (stretch) | 0.99 mV | ff_hot, csel 3 |
+| gain_tt (channel.gain) | 0.97 to 1.03 | 0.9922 to 0.9924 | tt, csel 0 to 3 |
+| gain_corners (channel.gain) | 0.85 to 1.15 | 0.903 to 1.101 | ss_cold / ff_hot |
+| sh_pm (sh_loop.pm_deg) | at least 55 deg | 69.3 deg | ff_hot |
+| startup (startup.t_bias_us) | at most 20 us | 2.74 us | ff_hot |
+| model_agree, seq_* | | not built | signoff/pending |
+
+The gain at the slow and fast corners follows cap_cmim, which moves by about 10% there. The ramp
+and its residual from the least-squares line at tt are in doc/ramp.png. The active current is
+78.4 uA: CTIA 30, hold amplifier 41, bias 6 and the 1 uA input. ctia_noise is an estimate from
+.noise, since ngspice has no periodic noise analysis and its devices are silent in transient.
 
 ## 3. Use
 
