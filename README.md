@@ -61,7 +61,7 @@ The worst value over the runs is given, with where it occurs.
 | ctia_pm (ctia_loop.pm_deg) | at least 55 deg | 76.8 deg | ss_cold, csel 3 |
 | ctia_noise (ctia_noise.vn_1k_nv, .noise estimate) | at most 100 nV/rtHz | 52.4 nV/rtHz | ff_hot |
 | wake_time (wake.t_wake_us) | at most 20 us | 15.0 us | every corner |
-| wake_settle (wake.settle_err_pct, csel 0) | at most 0.2% FS | 0.0066% | tt |
+| wake_settle (wake.settle_err_pct, csel 0) | at most 0.2% FS | 0.0068% | ff_hot |
 | pd_current (pd.i_avdd_na) | at most 100 nA | 15.8 nA | ff_hot |
 | active_current (channel.i_avdd_ua) | at most 160 uA | 78.4 uA | tt, csel 3 |
 | debias (channel.debias_mv) | at most 3 mV (stretch) | 0.99 mV | ff_hot, csel 3 |
