@@ -96,7 +96,7 @@ NumPy (matplotlib for the plot). `.ci/run` installs the Python packages into bui
 |---|---|
 | spice/ | one subcircuit a block, hand-written |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| benches/ | ngspice decks; rig.inc is the channel's surroundings (supplies, photodiode, MCU) and seq_drive.inc the cosimulated sequencer with its standard-cell drivers |
+| benches/ | ngspice decks; rig.inc is the channel's surroundings (supplies, photodiode, MCU) and seq_drive.inc the cosimulated sequencer with its standard-cell drivers. sh_tran.sp, the hold's read transient on its own, is not a sign-off bench and is run by hand with a corner's model header |
 | meas/ | ramp fit, loop-gain extraction and the benches' post scripts |
 | tests/ | unit tests of meas/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
