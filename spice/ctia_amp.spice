@@ -4,7 +4,8 @@
 .subckt ctia_amp avdd vss g out vbp vcp vcn vbn
 * vbp is not used inside: M1 is biased by the reset loop through g.
 * Reset level avdd - Vsg(M1): 2.26 / 2.69 / 3.12 V (ss_cold / tt / ff_hot). out ramps down 1.2 V
-* from there; at ss_cold it ends at 1.06 V, 0.35 V above the load stack's saturation.
+* from there; at ss_cold the channel's full-scale ramp ends at 1.17 V (channel bench, schematic),
+* about 0.45 V above the load stack's saturation.
 * A0 over the ramp: 2900 (top, ff_hot) to 75000; the top is set by the NMOS cascode at 2.5 V Vds.
 
 * ---- input device and PMOS cascode ----
