@@ -2,8 +2,10 @@
 # Makefile : build, simulate and sign off dhow-ramp
 # ------------------------------------------------------------
 IVERILOG  ?= iverilog
-PYTHON    ?= python3
 SIGNOFF   ?= signoff
+HOST_PY   ?= python3
+VENV      := build/venv
+PYTHON    := $(VENV)/bin/python3
 RTL_DIR   := rtl
 BUILD_RTL := build/rtl
 SEQ_SRC   := $(RTL_DIR)/dhow_seq.sv $(RTL_DIR)/dhow_seq_cosim.sv
@@ -11,8 +13,19 @@ SEQ_VVP   := $(BUILD_RTL)/dhow_seq_cosim.vvp
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_OUT   := build/sim
 
-.PHONY: all rtl test unit signoff sim clean
+# The bench posts are called as python3 by signoff, so the environment's python3 comes first.
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: all venv rtl test unit signoff sim clean
 all: test
+
+# Python environment of the measurements and plots
+venv: $(VENV)/.done
+
+$(VENV)/.done:
+	$(HOST_PY) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy matplotlib
+	touch $@
 
 # Sequencer for d_cosim
 rtl: $(SEQ_VVP)
@@ -25,17 +38,17 @@ $(SEQ_VVP): $(SEQ_SRC)
 # Unit tests, then every sign-off configuration in full
 test: unit signoff
 
-unit:
+unit: venv
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
-signoff: rtl
+signoff: venv rtl
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
 # Channel at the typical corner, all four settings, and the ramp plot
-sim: rtl
+sim: venv rtl
 	$(SIGNOFF) sim signoff/dhow_ramp.toml channel --corner tt --samples 0 --out $(SIM_OUT)
 	$(PYTHON) meas/plot_ramp.py $(SIM_OUT)/spec/channel doc/ramp.png
 

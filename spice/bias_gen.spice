@@ -5,11 +5,11 @@
 * Draws 5.3 to 5.8 uA from avdd besides the 1 uA pin current; 0.14 nA in power-down at ff_hot.
 
 * ---- input switch and vbn reference, 1 uA from the pin ----
-* The reference is larger than the CTIA load (360 against 300 um2), so its flicker noise on vbn
+* The reference is larger than the CTIA load (360 against 200 um2), so its flicker noise on vbn
 * stays within budget. Pin at 0.98 / 1.05 / 1.12 V (ff_hot / tt / ss_cold).
 Xsw_in  ibias pdb vbn  vss sg13_hv_nmos w=2u   l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  $ series switch: pd opens ibias
-Xnref_c vbn   vcn nref vss sg13_hv_nmos w=2u   l=2u   ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  $ load cascode replica, 1/30
-Xnref   nref  vbn vss  vss sg13_hv_nmos w=6u   l=60u  ng=1 as=2.28p ad=2.28p ps=12.76u pd=12.76u $ load replica 1/30, area >= load: flicker
+Xnref_c vbn   vcn nref vss sg13_hv_nmos w=2u   l=2u   ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  $ load cascode replica, 1/20
+Xnref   nref  vbn vss  vss sg13_hv_nmos w=6u   l=60u  ng=1 as=2.28p ad=2.28p ps=12.76u pd=12.76u $ load replica 1/20, area >= load: flicker
 
 * ---- PMOS master, vbp, 1 uA ----
 * Xna is left uncascoded so the generator cannot rest with vcn at zero.
