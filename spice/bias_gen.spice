@@ -6,7 +6,7 @@
 
 * ---- input switch and vbn reference, 1 uA from the pin ----
 * The reference is larger than the CTIA load (360 against 200 um2), so its flicker noise on vbn
-* stays within budget. Pin at 0.98 / 1.05 / 1.12 V (ff_hot / tt / ss_cold).
+* stays within budget. Pin at 1.12 / 1.05 / 0.98 V (ss_cold / tt / ff_hot).
 Xsw_in  ibias pdb vbn  vss sg13_hv_nmos w=2u   l=0.5u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  $ series switch: pd opens ibias
 Xnref_c vbn   vcn nref vss sg13_hv_nmos w=2u   l=2u   ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  $ load cascode replica, 1/20
 Xnref   nref  vbn vss  vss sg13_hv_nmos w=6u   l=60u  ng=1 as=2.28p ad=2.28p ps=12.76u pd=12.76u $ load replica 1/20, area >= load: flicker
@@ -31,7 +31,7 @@ Xncn_t  vcn   vcn ncn  vss sg13_hv_nmos w=2u   l=2u   ng=1 as=0.76p ad=0.76p ps=
 Xncn_b  ncn   vcn vss  vss sg13_hv_nmos w=1u   l=30u  ng=1 as=0.38p ad=0.38p ps=2.76u pd=2.76u  $ triode: sets load vds
 
 * ---- vbsh: 1 uA into a 2u/4u diode ----
-* vbsh 0.70 / 0.79 / 0.88 V (ff_hot / tt / ss_cold); the diode carries 1.004 to 1.007 uA
+* vbsh 0.88 / 0.79 / 0.70 V (ss_cold / tt / ff_hot); the diode carries 1.004 to 1.007 uA
 Xpy     py    vbp avdd avdd sg13_hv_pmos w=2u  l=10u  ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  $ master copy
 Xpy_c   vbsh  vcp py   avdd sg13_hv_pmos w=4u  l=1u   ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u  $ master cascode copy
 Xnsh    vbsh  vbsh vss vss sg13_hv_nmos w=2u   l=4u   ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u  $ hold amplifier unit device

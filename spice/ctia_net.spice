@@ -56,13 +56,12 @@ Xgft3   cft3 sel3b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps
 Xgfb3   cfb3 sel3b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.76u pd=1.76u $ grounds an idle plate
 
 * ---- reset switch fb-g and its dummies ----
-* g sits at 2.2 to 3.1 V in reset, so the PMOS carries the switch (2.3 kOhm at ss_cold).
-* The g side sets the release step. Its dummy must turn on after the switch has opened, so that
-* all its charge comes from g: it hangs on rst, which the driver switches a gate delay after rstb.
-* The fb side only kicks out. Its dummy has its own inverter from rstb, so it takes its charge
-* from out while the switch gives it; on rst it left a 7 mV dip at the release instant (csel 3).
-* Both are trimmed in the channel, whose shifters switch in 0.2 to 0.3 ns: g then takes less of
-* the charge than with 1 ns edges, where 0.55 of the switch had been right.
+* g sits at 2.27 / 2.71 / 3.15 V in reset (ss_cold / tt / ff_hot), so the PMOS carries the
+* switch (2.3 kOhm at ss_cold). The g side sets the release step. Its dummy must turn on after the
+* switch has opened, so that all its charge comes from g: it hangs on rst, which the driver
+* switches a gate delay after rstb. The fb side only kicks out. Its dummy has its own inverter from
+* rstb, so it takes its charge from out while the switch gives it. Both dummies are trimmed in the
+* channel, whose shifters switch in 0.2 to 0.3 ns.
 Xrst_n   fb   rst  g    vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.38p  ad=0.38p  ps=2.76u pd=2.76u
 Xrst_p   fb   rstb g    avdd sg13_hv_pmos w=4u   l=0.45u ng=1 as=1.52p  ad=1.52p  ps=8.76u pd=8.76u $ small: release charge
 Xrstd_n  g    rstb g    vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p  ad=0.19p  ps=1.76u pd=1.76u $ half-size dummy
@@ -74,9 +73,8 @@ Xrsti_n  rstf rstb vss  vss  sg13_hv_nmos w=2u   l=0.45u ng=1 as=0.76p  ad=0.76p
 
 * ---- detector reset switch din-vdet and its dummies on din ----
 * vdet is 0.8 to 1.4 V, so the NMOS carries the switch. R_rst + R_drst is 3.0 kOhm at ss_cold.
-* The NMOS dummy has its own inverter from drst, so it turns on only after the switch has opened.
-* On drstb, which the driver switches a gate delay before drst, it drew its charge through the
-* closed switch from vdet and left 0.7 fC on din.
+* The NMOS dummy has its own inverter from drst, so it turns on only after the switch has opened
+* and takes all its charge from din.
 Xdrst_n  vdet drst  din vss  sg13_hv_nmos w=4u l=0.45u ng=1 as=1.52p ad=1.52p ps=8.76u pd=8.76u $ 0.8 kOhm at ss_cold
 Xdrst_p  vdet drstb din avdd sg13_hv_pmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ half the NMOS
 Xdrstd_n din  drstd din vss  sg13_hv_nmos w=2u l=0.45u ng=1 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ half-size dummy

@@ -26,9 +26,8 @@ Xgp  g    gb    avdd avdd sg13_hv_pmos w=2u   l=0.45u as=0.76p ad=0.76p ps=4.76u
 Xgn  g    gb    vss  vss  sg13_hv_nmos w=1u   l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u
 
 * dead time, slow rise only
-* dl crosses the next inverter over ns, so that inverter is long: a 1u/0.45u
-* pair drew 200 uA of crowbar at ff_hot, and the CTIA output follows the
-* supply dip by 0.03% FS when in_r's free rises during the ramp.
+* dl crosses the next inverter over ns, so that inverter is long: its crowbar
+* current dips the supply, which the CTIA output follows during the ramp.
 Xdp  dl   sense avdd avdd sg13_hv_pmos w=0.5u l=4u    as=0.19p ad=0.19p ps=1.76u pd=1.76u $ weak pull-up sets the delay
 Xdn  dl   sense vss  vss  sg13_hv_nmos w=1u   l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u
 Xdc  dl   vss   cap_cmim w=5u l=5u                                                          $ delay capacitor, 38 fF
@@ -43,7 +42,7 @@ Xfn  free db    vss  vss  sg13_hv_nmos w=0.5u l=0.45u as=0.19p ad=0.19p ps=1.76u
 * ------------------------------------------------------------
 * g and gb follow gf and gbf through equal resistors with one capacitor
 * between them, so they fall and rise as mirror images (g + gb stays near avdd)
-* with a time constant of 60 / 95 / 150 ns (ff_hot / tt / ss_cold). The NMOS and
+* with a time constant of 150 / 95 / 60 ns (ss_cold / tt / ff_hot). The NMOS and
 * PMOS halves then let go together near mid-supply, their overlap charges cancel,
 * and the channel charge leaves while the switch still conducts, slowly enough
 * for the CTIA loop to follow. Turn-on is fast through the two clamps.
@@ -90,8 +89,8 @@ Xgoe avdd vss out_e fr_az fr_ie fr_or g_oe  gb_oe  g_oe  fr_oe  sh_bbm
 
 * slow turn-off of the switches that open during the ramp
 * top_r opens at the reset sample and in_r one clock later, both while the CTIA
-* integrates; with 1 ns edges they kicked its output by up to 1.2% FS. The
-* top_x pair is driven from top_x alone, so top_rb and top_eb are left unused.
+* integrates, so their charge must leave slowly enough for its loop to follow.
+* The top_x pair is driven from top_x alone, so top_rb and top_eb are left unused.
 Xsir avdd vss gf_ir gbf_ir g_ir  gb_ir  sh_slew
 Xsie avdd vss gf_ie gbf_ie g_ie  gb_ie  sh_slew
 Xdtr avdd vss top_r g_tr   gb_tr sh_top_drive
