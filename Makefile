@@ -52,5 +52,13 @@ sim: venv rtl
 	$(SIGNOFF) sim signoff/dhow_ramp.toml channel --corner tt --samples 0 --out $(SIM_OUT)
 	$(PYTHON) meas/plot_ramp.py $(SIM_OUT)/spec/channel doc/ramp.png
 
+# Corner crossings and the mismatch run: long sweeps outside CI, their configurations in sweeps/
+.PHONY: crossings mismatch
+crossings: venv rtl
+	$(SIGNOFF) run sweeps/crossings.toml --only spec -j 3 --out build/crossings
+
+mismatch: venv rtl
+	$(SIGNOFF) run sweeps/mismatch.toml --only spec -j 3 --out build/mismatch
+
 clean:
 	rm -rf build

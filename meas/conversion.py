@@ -18,11 +18,20 @@ import numpy as np
 from . import ramp
 from .wavefile import MeasureError, read_table
 
-COLUMNS = ["time", "v(xdut.out)", "v(vout)", "v(din)", "v(vdet)", "i(vmeas)", "i(vavdd)",
-           "v(xdut.rst_h)", "v(xdut.top_r_h)", "v(xdut.top_e_h)", "v(held0)", "v(held1)", "v(csel_n)"]
+READ_COLUMNS = ["time", "v(vout)", "v(xdut.rst_h)", "v(xdut.top_r_h)", "v(xdut.top_e_h)", "v(held0)", "v(held1)"]
+COLUMNS = READ_COLUMNS + ["v(xdut.out)", "v(din)", "v(vdet)", "i(vmeas)", "i(vavdd)", "v(csel_n)"]
 UNIT_CF = 0.25e-12      # F, csel 0
 PERIOD = 100e-9         # s, clk
 CONVERSION = 166        # clocks, the sequencer's period
+
+
+@dataclasses.dataclass
+class Reads:
+    release: float
+    reset_sample: float
+    end_sample: float
+    reset_level: float
+    end_level: float
 
 
 @dataclasses.dataclass
@@ -49,8 +58,8 @@ def setting(table):
     return int(values[0])
 
 
-def analyse(path, after=0.0):
-    table = read_table(path, COLUMNS, minimum_rows=100)
+def reads(table, after=0.0):
+    """The instants and the two read levels of the first conversion after `after`."""
     time = table["time"]
     supply = float(np.max(table["v(xdut.rst_h)"]))
     logic = float(np.max(table["v(held0)"]))
@@ -62,8 +71,17 @@ def analyse(path, after=0.0):
     end_sample = ramp.first_crossing(time, table["v(xdut.top_e_h)"], supply / 2, -1, reset_sample, "end sample")
     reset_read = ramp.first_crossing(time, table["v(held0)"], logic / 2, +1, end_sample, "held[0] rise")
     end_read = ramp.first_crossing(time, table["v(held1)"], logic / 2, +1, reset_read, "held[1] rise")
-    reset_level = ramp.value_at(time, table["v(vout)"], reset_read)
-    end_level = ramp.value_at(time, table["v(vout)"], end_read)
+    return Reads(release=release, reset_sample=reset_sample, end_sample=end_sample,
+                 reset_level=ramp.value_at(time, table["v(vout)"], reset_read),
+                 end_level=ramp.value_at(time, table["v(vout)"], end_read))
+
+
+def analyse(path, after=0.0):
+    table = read_table(path, COLUMNS, minimum_rows=100)
+    time = table["time"]
+    instants = reads(table, after)
+    release, reset_sample, end_sample = instants.release, instants.reset_sample, instants.end_sample
+    reset_level, end_level = instants.reset_level, instants.end_level
 
     capacitance = UNIT_CF * 2 ** setting(table)
     charge = ramp.charge(time, table["i(vmeas)"], reset_sample, end_sample)
