@@ -12,11 +12,13 @@ SEQ_SRC   := $(RTL_DIR)/dhow_seq.sv $(RTL_DIR)/dhow_seq_cosim.sv
 SEQ_VVP   := $(BUILD_RTL)/dhow_seq_cosim.vvp
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM_OUT   := build/sim
+PYTHON_EXE ?= /opt/eda/bin/python3
+LAYOUT_GDS := build/layout/ctia_core.gds
 
 # The bench posts are called as python3 by signoff, so the environment's python3 comes first.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv rtl test unit signoff sim clean
+.PHONY: all venv rtl layout test unit signoff sim clean
 all: test
 
 # Python environment of the measurements and plots
@@ -35,20 +37,27 @@ $(SEQ_VVP): $(SEQ_SRC)
 	mkdir -p $(BUILD_RTL)
 	$(IVERILOG) -g2012 -s dhow_seq_cosim -o $@ $(SEQ_SRC)
 
+# Layout of the CTIA core (klayout.db with the kit's PCells)
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): layout/ctia_core.py
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/ctia_core.py $@
+
 # Unit tests, then every sign-off configuration in full
 test: unit signoff
 
 unit: venv
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
-signoff: venv rtl
+signoff: venv rtl layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
 # Channel at the typical corner, all four settings, and the ramp plot
-sim: venv rtl
+sim: venv rtl layout
 	$(SIGNOFF) sim signoff/dhow_ramp.toml channel --corner tt --samples 0 --out $(SIM_OUT)
 	$(PYTHON) meas/plot_ramp.py $(SIM_OUT)/spec/channel doc/ramp.png
 

@@ -16,8 +16,4 @@ Xm1_c  out vcp d1   avdd sg13_hv_pmos w=120u l=1u   ng=12 as=25.8p ad=22.8p ps=1
 Xml_c  out vcn dl   vss  sg13_hv_nmos w=40u  l=2u   ng=4  as=9.6p  ad=7.6p  ps=55.2u  pd=41.52u $ 20x the bias replica; L 2u: Rout at high Vds
 Xml    dl  vbn vss  vss  sg13_hv_nmos w=20u  l=10u  ng=2  as=4.8p  ad=4.8p  ps=27.6u  pd=27.6u  $ 20x the vbn reference (W/L 0.1), low gm
 
-* ---- wire loads ----
-Xpar_d1 d1 avdd cparasitic c=10f
-Xpar_dl dl vss  cparasitic c=10f
-
 .ends ctia_amp

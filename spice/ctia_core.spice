@@ -6,10 +6,4 @@
 Xamp avdd vss g out vbp vcp vcn vbn ctia_amp
 Xnet avdd vss din vdet g fb sel0 sel1 sel2 sel3 sel0b sel1b sel2b sel3b rst rstb drst drstb ctia_net
 
-* ---- wire loads ----
-Xpar_out out vss cparasitic c=30f
-Xpar_fb  fb  vss cparasitic c=20f
-Xpar_din din vss cparasitic c=30f
-Xpar_g   g   vss cparasitic c=20f
-
 .ends ctia_core

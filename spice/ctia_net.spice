@@ -88,16 +88,4 @@ Xcdec1   g   din cap_cmim w=40.82u l=40.82u
 Xcdec2   g   din cap_cmim w=40.82u l=40.82u
 Xcdec3   g   din cap_cmim w=40.82u l=40.82u
 
-* ---- wire loads ----
-Xpar_t0  cft0 vss cparasitic c=5f
-Xpar_b0  cfb0 vss cparasitic c=5f
-Xpar_t1  cft1 vss cparasitic c=5f
-Xpar_b1  cfb1 vss cparasitic c=5f
-Xpar_t2  cft2 vss cparasitic c=5f
-Xpar_b2  cfb2 vss cparasitic c=5f
-Xpar_t3  cft3 vss cparasitic c=5f
-Xpar_b3  cfb3 vss cparasitic c=5f
-Xpar_rf  rstf  vss cparasitic c=2f
-Xpar_dd  drstd vss cparasitic c=2f
-
 .ends ctia_net
