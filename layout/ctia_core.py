@@ -179,9 +179,11 @@ YS = 14.0                     # switch row: Activ bottoms
 SW_TOP = YS + 16              # tallest switch (sft3, 16u)
 PX, PY = CF_UNIT + 2.0, CF_UNIT + 3.4     # Cf pitch; 3.4 um row gap holds the top-plate tabs
 X0 = 2.0                      # Cf column 0
-UP = ["vdet", "din", "fb", "g", "vss", "cfb3", "cfb2", "cfb1", "cfb0", "cft3", "cft2", "cft1", "cft0"]
+# Lines next to each other couple: the fb side (fb, cft) and the din side (din, g, cfb) of one
+# setting are kept apart by vss, and a cft line only meets another bank's cfb line.
+UP = ["vdet", "din", "g", "vss", "fb", "cft0", "cft1", "cft2", "cft3", "cfb0", "cfb1", "cfb2", "cfb3"]
 up = Bundle(SW_TOP + 3.2, UP, 0.6)
-YA = up.y["cft0"] + 2.5       # Cf row 5 (bottom)
+YA = up.y[UP[-1]] + 2.5       # Cf row 5 (bottom)
 DOWN = ["avdd", "vss", "drstd", "rstf", "drstb", "drst", "rstb", "rst",
         "sel0b", "sel0", "sel1b", "sel1", "sel2b", "sel2", "sel3b", "sel3"]
 down = Bundle(YS - 3.5 - 0.6 * (len(DOWN) - 1), DOWN, 0.6)
@@ -196,13 +198,14 @@ CORE = ["2332",
         "3013",
         "31D3",
         "2332"]
-SLOT = {"cfb0": 0, "cfb1": 1, "cft0": 2, "cft1": 3, "cft2": 4, "cft3": 5, "cfb2": 6, "cfb3": 7,
-        "vss": 8}
+# M4 lines under each column: bottom-plate lines, a vss shield, top-plate lines
+SLOT = {"cfb0": 0, "cfb1": 1, "cfb2": 2, "cfb3": 3, "vss": 4, "cft0": 5, "cft1": 6, "cft2": 7,
+        "cft3": 8}
 
 
 def slot_x(col, net):
     """M4 line of net under column col."""
-    return X0 + col * PX - 0.2 + 1.6 * SLOT[net]
+    return X0 + col * PX - 0.2 + 1.5 * SLOT[net]
 
 
 def unit_xy(row, col):
@@ -221,7 +224,7 @@ def plate_vias(x, ymim, n=3):
         via("Via4", x, ymim + CF_UNIT / 2 + (k - 1) * 0.5)
 
 
-lines = {}   # (col, net) -> lowest unit y using it
+lines = {}   # (col, net) -> highest unit y using it
 for row in range(6):
     for col in range(6):
         x, y = unit_xy(row, col)
@@ -233,7 +236,7 @@ for row in range(6):
             tab(x + CF_UNIT / 2, y)
             box("M5", x + CF_UNIT / 2 - 2, y - 1.62, x + CF_UNIT / 2 + 2, y)
             plate_vias(slot_x(col, "vss"), y)
-            lines[(col, "vss")] = y
+            lines[(col, "vss")] = max(y, lines.get((col, "vss"), 0))
         else:
             top_net, bot_net = "cft" + bank, "cfb" + bank
             xt = slot_x(col, top_net)
@@ -241,13 +244,15 @@ for row in range(6):
             box("M5", xt - 0.5, y - 1.52, xt + 0.5, y - 0.9)
             via("Via4", xt, y - 1.21)
             plate_vias(slot_x(col, bot_net), y)
-            lines[(col, top_net)] = y
-            lines[(col, bot_net)] = y
+            lines[(col, top_net)] = max(y, lines.get((col, top_net), 0))
+            lines[(col, bot_net)] = max(y, lines.get((col, bot_net), 0))
 
 y_array_top = YA + 5 * PY + CF_UNIT
-for (col, net), _ in lines.items():
+# a top-plate line stops at its island, so that it runs under no plate of its own bank above it
+for (col, net), y_high in lines.items():
     x = slot_x(col, net)
-    vline("M4", x, up.y[net] - 0.15, y_array_top, w=0.8)
+    y_end = y_high - 0.9 if net.startswith("cft") else y_high + CF_UNIT / 2 + 1.0
+    vline("M4", x, up.y[net] - 0.15, y_end, w=0.8)
     up.tap(net, x, 0, from_layer=4)
 
 # ==========================================================================================
@@ -291,12 +296,14 @@ hline("M3", Y_DLINE, din_cols[0] - 0.3, din_cols[1] + 0.3)
 # ==========================================================================================
 # (name, left strip net, right strip net, gate net); nets in UP go up to their trunk, vss and
 # avdd go to the ring, rstf and drstd (inverter outputs) go down with the gates.
+# Banks alternate in direction so that an fb strip only meets fb, and a din strip din.
 NROW = []
 for k in (3, 2, 1, 0):
-    NROW += [("sft%d_n" % k, "fb", "cft%d" % k, "sel%d" % k),
-             ("gft%d" % k, "cft%d" % k, "vss", "sel%db" % k),
-             ("gfb%d" % k, "cfb%d" % k, "vss", "sel%db" % k),
-             ("sfb%d_n" % k, "cfb%d" % k, "din", "sel%d" % k)]
+    bank = [("sft%d_n" % k, "fb", "cft%d" % k, "sel%d" % k),
+            ("gft%d" % k, "cft%d" % k, "vss", "sel%db" % k),
+            ("gfb%d" % k, "vss", "cfb%d" % k, "sel%db" % k),
+            ("sfb%d_n" % k, "cfb%d" % k, "din", "sel%d" % k)]
+    NROW += bank if k % 2 else [(n, b, a, g) for n, a, b, g in reversed(bank)]
 # reset switch between its fb-side and g-side dummies; the detector reset beside its din dummy
 NROW += [("rstf_n", "fb", "fb", "rstb"), ("rst_n", "fb", "g", "rst"), ("rstd_n", "g", "g", "rstb"),
          ("rsti_n", "rstf", "vss", "rstb"), ("drsti_n", "drstd", "vss", "drst"),
@@ -305,8 +312,9 @@ PROW = [("drst_p", "vdet", "din", "drstb"), ("drstd_p", "din", "din", "drst"),
         ("drsti_p", "drstd", "avdd", "drst"), ("rsti_p", "rstf", "avdd", "rstb"),
         ("rstd_p", "g", "g", "rst"), ("rst_p", "g", "fb", "rstb"), ("rstf_p", "fb", "fb", "rstf")]
 for k in (0, 1, 2, 3):
-    PROW += [("sfb%d_p" % k, "din", "cfb%d" % k, "sel%db" % k),
-             ("sft%d_p" % k, "fb", "cft%d" % k, "sel%db" % k)]
+    bank = [("sft%d_p" % k, "fb", "cft%d" % k, "sel%db" % k),
+            ("sfb%d_p" % k, "cfb%d" % k, "din", "sel%db" % k)]
+    PROW += bank if k % 2 == 0 else [(n, b, a, g) for n, a, b, g in reversed(bank)]
 PD = 1.8                      # device pitch in the row
 XN = 4.0
 XP = XN + len(NROW) * PD + 5.6
