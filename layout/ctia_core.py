@@ -305,12 +305,14 @@ for k in (3, 2, 1, 0):
             ("sfb%d_n" % k, "cfb%d" % k, "din", "sel%d" % k)]
     NROW += bank if k % 2 else [(n, b, a, g) for n, a, b, g in reversed(bank)]
 # reset switch between its fb-side and g-side dummies; the detector reset beside its din dummy
-NROW += [("rstf_n", "fb", "fb", "rstb"), ("rst_n", "fb", "g", "rst"), ("rstd_n", "g", "g", "rstb"),
+# The reset switch's strips reach their lines through the dummies' outer strips (M1 jumpers,
+# net "-"), so that its fb and g rise 2.6 um apart rather than 0.83 um: fb-g is stray across Cf.
+NROW += [("rstf_n", "fb", "fb", "rstb"), ("rst_n", "-", "-", "rst"), ("rstd_n", "g", "g", "rstb"),
          ("rsti_n", "rstf", "vss", "rstb"), ("drsti_n", "drstd", "vss", "drst"),
          ("drstd_n", "din", "din", "drstd"), ("drst_n", "din", "vdet", "drst")]
 PROW = [("drst_p", "vdet", "din", "drstb"), ("drstd_p", "din", "din", "drst"),
         ("drsti_p", "drstd", "avdd", "drst"), ("rsti_p", "rstf", "avdd", "rstb"),
-        ("rstd_p", "g", "g", "rst"), ("rst_p", "g", "fb", "rstb"), ("rstf_p", "fb", "fb", "rstf")]
+        ("rstd_p", "g", "g", "rst"), ("rst_p", "-", "-", "rstb"), ("rstf_p", "fb", "fb", "rstf")]
 for k in (0, 1, 2, 3):
     bank = [("sft%d_p" % k, "fb", "cft%d" % k, "sel%db" % k),
             ("sfb%d_p" % k, "cfb%d" % k, "din", "sel%db" % k)]
@@ -323,6 +325,8 @@ RING_TOP = SW_TOP + 1.0
 
 def switch(dev, net_l, net_r, net_g, ring_net):
     for i, net in ((0, net_l), (1, net_r)):
+        if net == "-":
+            continue
         if net == ring_net:
             dev.strip_to(i, RING_TOP)
         elif net in up.y:
@@ -338,12 +342,33 @@ def switch(dev, net_l, net_r, net_g, ring_net):
     down.tap(net_g, dev.gate(0), yg)
 
 
+def jumper(a, ia, b, ib, y):
+    """M1 from strip ia of device a over the top to strip ib of device b."""
+    for d, i in ((a, ia), (b, ib)):
+        box("M1", d.strip(i) - 0.08, d.y + d.w - 0.1, d.strip(i) + 0.08, y + 0.08)
+    box("M1", a.strip(ia) - 0.08, y - 0.08, b.strip(ib) + 0.08, y + 0.08)
+
+
+def reset_switch(row, name):
+    """The reset switch between its dummies: left strip to the left dummy, right to the right."""
+    n = [r[0] for r in row].index(name)
+    left, sw, right = (Mos.placed[row[k][0]] for k in (n - 1, n, n + 1))
+    yj = YS + sw.w + 0.4
+    jumper(left, 1, sw, 0, yj)
+    jumper(sw, 1, right, 0, yj)
+
+
+Mos.placed = {}
 for n, (name, a, b, g) in enumerate(NROW):
-    switch(Mos(name, XN + n * PD, YS), a, b, g, "vss")
+    Mos.placed[name] = Mos(name, XN + n * PD, YS)
+    switch(Mos.placed[name], a, b, g, "vss")
+reset_switch(NROW, "rst_n")
 xn_end = XN + (len(NROW) - 1) * PD + 1.13
 ring("p", XN - 1.2, YS - 1.5, xn_end + 1.2, RING_TOP)
 for n, (name, a, b, g) in enumerate(PROW):
-    switch(Mos(name, XP + n * PD, YS), a, b, g, "avdd")
+    Mos.placed[name] = Mos(name, XP + n * PD, YS)
+    switch(Mos.placed[name], a, b, g, "avdd")
+reset_switch(PROW, "rst_p")
 xp_end = XP + (len(PROW) - 1) * PD + 1.13
 ring("n", XP - 1.2, YS - 1.5, xp_end + 1.2, RING_TOP)
 box("NWell", XP - 3.0, YS - 3.3, xp_end + 3.0, RING_TOP + 2.8)
