@@ -258,6 +258,8 @@ for (col, net), y_high in lines.items():
 # ==========================================================================================
 # Cdec: 2 x 2 units of 40.82 um, top-aligned with the array
 # ==========================================================================================
+# Beside the array and above the amplifier, so that its g and din lines drop straight onto M1's
+# gate line and the trunks' right ends. The four units match each other only.
 XD = X0 + 6 * PX - 2.0 + 3.0
 YD = y_array_top - 2 * CDEC_UNIT - 3.4
 Y_GLINE = YD - 0.8            # amplifier's g line, joins the Cdec columns
@@ -294,6 +296,9 @@ hline("M3", Y_DLINE, din_cols[0] - 0.3, din_cols[1] + 0.3)
 # ==========================================================================================
 # Switch row: every switch beside its dummy, all in one orientation, gates down
 # ==========================================================================================
+# Straight under the array's trunks, so each Cf's select switches sit next to the array; the
+# reset and detector-reset groups at the inner ends of the NMOS and PMOS rings face each other
+# and Cdec, which keeps g, fb and din short.
 # (name, left strip net, right strip net, gate net); nets in UP go up to their trunk, vss and
 # avdd go to the ring, rstf and drstd (inverter outputs) go down with the gates.
 # Banks alternate in direction so that an fb strip only meets fb, and a din strip din.
@@ -389,6 +394,8 @@ up.tap("vss", XN - 1.7, RING_TOP + 0.5)
 # ==========================================================================================
 # Amplifier under Cdec: PMOS row (M1 between its dummies, then its cascode), NMOS row below
 # ==========================================================================================
+# The dummy fingers give M1's end fingers the same neighbours as its inner ones. M1's gate bar
+# faces the g line under Cdec; out runs between the two cascodes, away from g.
 XAM = XD + 5.5
 YP = 38.5                     # PMOS Activ bottoms
 YN = 21.0                     # NMOS Activ bottoms

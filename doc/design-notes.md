@@ -61,3 +61,17 @@ Figures are from schematic simulations at the corner named.
 | what failed | cause | fix |
 |---|---|---|
 | Icarus 13 refused a named assignment pattern for a packed-struct constant | a tool limit | a concatenation constant |
+
+## 7. CTIA core layout
+
+Figures from `signoff run signoff/ctia_core.toml` (kit DRC, Magic and netgen) and from
+`signoff extract` of the drawn core.
+
+| what failed | cause | fix |
+|---|---|---|
+| pSD.b at the four corners of each ptap ring | ptap1 draws pSD only 0.03 um beyond its Activ, so two bars 0.3 um apart leave a 0.24 um gap | a pSD bar over each side bar, 1.03 um past the corners |
+| M1.b notches where source strips meet a tap ring | ptap1 and ntap1 start their Metal1 0.03 um inside the Activ, and the strips stopped at the Activ edge | strips run 0.5 um into the bar |
+| V4.c1 under the right Cdec column | its g line ended above the lower unit's top-plate via | the line runs down past it |
+| LVS refused the schematic | the estimated wire loads (cparasitic) are ideal elements, which can't be drawn | removed from ctia_core, ctia_amp and ctia_net; the extracted netlist carries the wiring |
+| 30 fF of extracted stray across Cf0 (fb-din 15.4, fb-g 9.0 fF), a slope ratio of about 7.4 by hand from those capacitances | the fb and din trunks ran side by side over 80 um, and top- and bottom-plate M4 lines of one bank were neighbours under the array | vss line between the fb side and the din side, bottom-plate lines, vss, then top-plate lines under each column, banks mirrored in the switch row: 6.4 fF |
+| fb-g 3.0 fF left, most of the rest of the stray | the reset switch's fb and g rose to their trunks as M2 0.63 um apart | its strips join its dummies' outer strips in M1 and rise from there, 2.6 um apart: fb-g 1.1 fF, stray across Cf0 4.5 fF (2.8 of it the unit's own fringe, which every unit has) |
