@@ -35,7 +35,7 @@ Rstep step_n 0 1meg
 + v(xdut.top_e_h) v(held0) v(held1) v(csel_n) v(xdut.xsh.xnet.g_az) v(xdut.xsh.xnet.g_or)
 + v(xdut.xsh.xnet.g_oe) v(xdut.xsh.xnet.g_ir) v(xdut.xsh.xnet.g_ie) v(xdut.xsh.xnet.tr) v(xdut.xsh.xnet.te)
 
-.tran 1n {t_stop} 0 20n
+.tran 1n {t_stop} 0 20n uic
 
 .control
 run

@@ -15,7 +15,7 @@ dhow-ramp power-down current: en low, dvdd present, absent and late
 .include rig.inc
 
 .save time i(vavdd)
-.tran 20n {t_stop} 0 100n
+.tran 20n {t_stop} 0 100n uic
 
 .control
 run

@@ -12,7 +12,7 @@ dhow-ramp slope ratio: 0.25 pF against 2 pF in one run, two channels
 * the 2 pF channel beside the 0.25 pF one, on the same sequencer and supplies
 .param iph_large={1.2*2p/10u}
 Xmout3 ibias3 mref avdd avdd sg13_hv_pmos w=4u l=4u as=1.52p ad=1.52p ps=8.76u pd=8.76u
-Iph3 vdet_s pd3_a {iph_large}
+Iph3 vdet_s pd3_a pwl(0 0 {t_avdd} {iph_large})
 Cpd3 vdet_s pd3_a 2p
 Rpd3 vdet_s pd3_a 1g
 Vmeas3 pd3_a din3 0
@@ -26,7 +26,7 @@ Cload3 vout3 0 10p
 
 .save time v(xdut.out) i(vmeas) v(xdut.rst_h) v(xdut.top_e_h) v(csel_n)
 + v(xdut3.out) i(vmeas3) v(xdut3.rst_h) v(xdut3.top_e_h) v(csel3_n)
-.tran 2n {t_stop} 0 20n
+.tran 2n {t_stop} 0 20n uic
 
 .control
 set wr_singlescale

@@ -2,8 +2,15 @@
 * rig.inc : channel bench surroundings: supplies, detector, MCU
 * ------------------------------------------------------------------------------------------
 * Decks that include it set csel, vdet_v, t_en and the supply ramps, and read the nodes named here.
+* A core supply present from the start (dvdd_from = 1) comes up in the first 100 ns, before avdd.
 .include ../spice/dhow_ramp.spice
 .include seq_drive.inc
+
+* Start: every source that feeds the circuit is at 0 V or 0 A at t = 0 (the csel markers are
+* bench-only), so the unpowered circuit with every node at 0 V is its operating point, and the
+* decks start from it (tran ... uic). ngspice's own search can't solve it: at zero bias the nodes
+* between off switches have no conductance. The latches start from 0 V and power up with the
+* supplies, dvdd_ok holding every shifter at its safe level until dvdd is up.
 
 * KLU: the channel's matrix (3,600 equations) factors 25 times faster than with the default
 * solver, and these decks run no .noise, which KLU would break.
@@ -15,12 +22,12 @@
 * supplies, each through its source resistance
 Vavdd avdd_s 0 pwl(0 {avdd_from} {t_avdd} {vdd})
 Ravdd avdd_s avdd 1
-Vdvdd dvdd_s 0 pwl(0 {dvdd*dvdd_from} {t_dvdd} {dvdd*dvdd_from} {t_dvdd+10u} {dvdd*dvdd_to})
+Vdvdd dvdd_s 0 pwl(0 0 100n {dvdd*dvdd_from} {t_dvdd} {dvdd*dvdd_from} {t_dvdd+10u} {dvdd*dvdd_to})
 Rdvdd dvdd_s dvdd 1
 Vbench bench_s 0 pwl(0 {avdd_from} {t_avdd} {vdd})
 
 * 1 uA bias through a PMOS mirror on the analog supply
-Iref mref 0 1u
+Iref mref 0 pwl(0 0 {t_avdd} 1u)
 Xmref mref mref bench_s bench_s sg13_hv_pmos w=4u l=4u as=1.52p ad=1.52p ps=8.76u pd=8.76u
 Xmout ibias mref avdd avdd sg13_hv_pmos w=4u l=4u as=1.52p ad=1.52p ps=8.76u pd=8.76u
 
@@ -28,7 +35,7 @@ Xmout ibias mref avdd avdd sg13_hv_pmos w=4u l=4u as=1.52p ad=1.52p ps=8.76u pd=
 Vdet vdet_s 0 pwl(0 {vdet_v*avdd_from/vdd} {t_avdd} {vdet_v})    $ comes up with the analog supply
 Rdet vdet_s vdet 1k
 Cdet_dec vdet 0 100p
-Iph vdet_s pd_a {iph}
+Iph vdet_s pd_a pwl(0 0 {t_avdd} {iph})
 Cpd vdet_s pd_a 2p
 Rpd vdet_s pd_a 1g
 Vmeas pd_a din 0
@@ -41,9 +48,9 @@ Ren en_s en 100
 Rrstn dvdd rst_n 10k
 
 * static settings
-Vcs0 cs0_s 0 {dvdd*(csel - 2*floor(csel/2))}
+Vcs0 cs0_s 0 pwl(0 0 100n {dvdd*(csel - 2*floor(csel/2))})
 Rcs0 cs0_s csel0 1k
-Vcs1 cs1_s 0 {dvdd*floor(csel/2)}
+Vcs1 cs1_s 0 pwl(0 0 100n {dvdd*floor(csel/2)})
 Rcs1 cs1_s csel1 1k
 Vcsel csel_n 0 {csel}
 Rcsel csel_n 0 1meg

@@ -9,6 +9,10 @@ dhow-ramp power-on: bias lines settle after the analog supply ramp
 .include spice/sh_amp.spice
 .include spice/bias_gen.spice
 
+* Every source is at 0 V or 0 A at t = 0, so every node at 0 V is the operating point and the run
+* starts from it (uic); ngspice's own search can't solve it, since the nodes between off switches
+* have no conductance at zero bias.
+
 * analog supply ramp through its source resistance
 Vavdd avdd_s 0 pwl(0 0 {t_ramp} {vdd})
 Ravdd avdd_s avdd 1
@@ -38,7 +42,7 @@ Rs0   sel0 0  1k
 Rs1   sel1 0  1k
 Rs2   sel2 0  1k
 Rs3b  sel3b 0 1k
-Vdet vdet_s 0 1.0
+Vdet vdet_s 0 pwl(0 0 {t_ramp} 1.0)
 Rdet vdet_s vdet 1k
 Cdet_dec vdet 0 100p
 Cdiode vdet din 2p
@@ -55,7 +59,7 @@ Cload cs_n 0 10p
 .save v(avdd) v(vbp) v(vcp) v(vcn) v(vbn) v(vbsh) v(vcm) v(out)
 
 .control
-tran 10n 60u 0 20n
+tran 10n 60u 0 20n uic
 
 * supply at 90 %
 let va = v(avdd)

@@ -13,7 +13,7 @@ dhow-ramp wake-up: en rising, three conversions at full scale
 .save time v(xdut.out) v(vout) v(din) v(vdet) i(vmeas) i(vavdd) v(xdut.rst_h) v(xdut.top_r_h)
 + v(xdut.top_e_h) v(held0) v(held1) v(csel_n) v(xdut.pd_h)
 
-.tran 2n {t_stop} 0 20n
+.tran 2n {t_stop} 0 20n uic
 
 .control
 run
