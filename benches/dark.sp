@@ -14,7 +14,7 @@ dhow-ramp dark pedestal: one conversion without photocurrent
 
 .save time v(vout) i(vmeas) v(xdut.rst_h) v(xdut.top_r_h) v(xdut.top_e_h) v(held0) v(held1)
 
-.tran 1n {t_stop} 0 20n
+.tran 1n {t_stop} 0 20n uic
 
 .control
 run
