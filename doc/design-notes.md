@@ -55,6 +55,8 @@ Figures are from schematic simulations at the corner named.
 | Slope ratio read 7.77 at tt | the mean input current included the detector capacitance's displacement current from the switch charge at release and at the end sample | the current is averaged over the middle 80% of the ramp; 7.998 |
 | Gain read 0.1 to 0.3% low | the input charge was integrated on a uniform 1 ns grid, which misreads the sub-ns current spikes at din | integrated on the simulator's own points |
 | Ratio and power-down decks failed after alterparam and reset | the cosimulated sequencer does not survive a reset ("mismatched co-simulator input counts") | the ratio runs the 0.25 pF and 2 pF channels side by side on one sequencer; power-down runs its three supply orders as stretches of one transient |
+| channel, ratio, wake and startup reached their first point only through ngspice's transient fallback, after gmin and source stepping had failed (singular matrix at an idle Cf plate, ss_cold) | at zero supply the nodes between off switches have no conductance; the detector bias (startup) and the 1 uA reference were also driven while avdd was 0 | every source that feeds the circuit is 0 V or 0 A at t = 0, so all nodes at 0 V is the operating point, and the decks start from it with tran uic; no fallback note in the channel, pd, ratio and startup runs at ss_cold, ff_hot and tt |
+| With the core supply ramped together with avdd, rst_h dropped for 1.5 ns at 0.99 us (ss_cold), and the channel post took that as the reset release (inl read 88%) | dvdd_ok released safe near the end of the ramp; a safe-on output is y OR safe, and the shifter's y rises only after safe has let its latch go | the core supply comes up in the first 100 ns, before avdd, as in the decks before; the same 1.5 ns dip of pd, rst and drst remains when dvdd comes up late (pd bench), where the sequencer holds the channel in power-down for the whole wake anyway |
 
 ## 6. Logic
 
