@@ -62,12 +62,13 @@ sim: venv rtl layout
 	$(PYTHON) meas/plot_ramp.py $(SIM_OUT)/spec/channel doc/ramp.png
 
 # Corner crossings and the mismatch run: long sweeps outside CI, their configurations in sweeps/
+SWEEP_JOBS ?= 3
 .PHONY: crossings mismatch
 crossings: venv rtl
-	$(SIGNOFF) run sweeps/crossings.toml --only spec -j 3 --out build/crossings
+	$(SIGNOFF) run sweeps/crossings.toml --only spec -j $(SWEEP_JOBS) --out build/crossings
 
 mismatch: venv rtl
-	$(SIGNOFF) run sweeps/mismatch.toml --only spec -j 3 --out build/mismatch
+	$(SIGNOFF) run sweeps/mismatch.toml --only spec -j $(SWEEP_JOBS) --out build/mismatch
 
 clean:
 	rm -rf build
