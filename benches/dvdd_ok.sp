@@ -17,8 +17,10 @@ Rdvdd dvdd_s dvdd 1
 
 Xdut avdd_ok 0 dvdd safe dvdd_ok
 
-* load: the macro's twelve safe inputs, their own inputs low
-Xl1  dvdd avdd 0 0 safe ly1  lyb1  lvlshift
+* load: the macro's twelve safe inputs; one shifter's input is high, as pd, rst, drst and az
+* are while en is low, so its y must rise as soon as safe falls
+Ra a_hi dvdd 1k
+Xl1  dvdd avdd 0 a_hi safe ly1  lyb1  lvlshift
 Xl2  dvdd avdd 0 0 safe ly2  lyb2  lvlshift
 Xl3  dvdd avdd 0 0 safe ly3  lyb3  lvlshift
 Xl4  dvdd avdd 0 0 safe ly4  lyb4  lvlshift
@@ -32,8 +34,8 @@ Xs2  dvdd avdd 0 0 safe son2 soff2 dhow_safe_on
 Xs3  dvdd avdd 0 0 safe son3 soff3 dhow_safe_on
 Xw_safe safe 0 cparasitic c=50f
 
-.save time v(avdd) v(dvdd) v(safe) i(vok)
-.tran 100n 3m 0 1u
+.save time v(avdd) v(dvdd) v(safe) v(ly1) i(vok)
+.tran 100n 3m 0 100n
 
 .control
 run
@@ -50,6 +52,13 @@ echo "trip_up_v = $&trip_up"
 echo "trip_down_v = $&trip_down"
 let hysteresis = 1000*(trip_up - trip_down)
 echo "hysteresis_mv = $&hysteresis"
+
+* the shifter with its input high follows once safe falls: dvdd at its y rise over the trip
+meas tran t_follow when v(ly1)=vhalf rise=1 from=100u
+meas tran follow_v find v(dvdd) at=t_follow
+let follow_gap = 1000*(follow_v - trip_up)
+echo "follow_v = $&follow_v"
+echo "follow_gap_mv = $&follow_gap"
 
 * safe levels with dvdd absent and present, % of avdd
 meas tran safe_absent avg v(safe) from=100u to=200u
