@@ -4,10 +4,10 @@
 """Draws ctia_core (spice/ctia_core.spice) with the kit's PCells and writes
 build/layout/ctia_core.gds. Run with $PYTHON_EXE, from the project's root.
 
-Floor plan, bottom to top: control lines; the switch row (NMOS in a ptap ring, PMOS in an
-ntap ring); the Cf trunks with g, fb, din and vdet; the Cf array. Cdec sits right of the array,
-the amplifier under Cdec. Routing layers: M1 in devices and rings, M2 vertical, M3 horizontal,
-M4 vertical under the capacitors, M5 and TopMetal1 the MIM plates."""
+Floor plan, bottom to top: control lines; the fb trunk; the switch row (NMOS in a ptap ring,
+PMOS in an ntap ring); the Cf trunks with g, din and vdet; the Cf array. Cdec sits right of the
+array, the amplifier under Cdec. Routing layers: M1 in devices and rings, M2 vertical, M3
+horizontal, M4 vertical under the capacitors, M5 and TopMetal1 the MIM plates."""
 
 import os
 import sys
@@ -179,10 +179,12 @@ YS = 14.0                     # switch row: Activ bottoms
 SW_TOP = YS + 16              # tallest switch (sft3, 16u)
 PX, PY = CF_UNIT + 2.0, CF_UNIT + 3.4     # Cf pitch; 3.4 um row gap holds the top-plate tabs
 X0 = 2.0                      # Cf column 0
-# Lines next to each other couple: the fb side (fb, cft) and the din side (din, g, cfb) of one
-# setting are kept apart by vss, and a cft line only meets another bank's cfb line.
-UP = ["vdet", "din", "g", "vss", "fb", "cft0", "cft1", "cft2", "cft3", "cfb0", "cfb1", "cfb2", "cfb3"]
+# Lines next to each other couple: the cft lines and the din side (din, g, cfb) of one setting
+# are kept apart by vss, and a cft line only meets another bank's cfb line. fb has its own trunk
+# under the switches, inside their rings, so that no fb strip crosses or runs beside g or din.
+UP = ["vdet", "din", "g", "vss", "cft0", "cft1", "cft2", "cft3", "cfb0", "cfb1", "cfb2", "cfb3"]
 up = Bundle(SW_TOP + 3.2, UP, 0.6)
+low = Bundle(YS - 0.9, ["fb"], 0.6)
 YA = up.y[UP[-1]] + 2.5       # Cf row 5 (bottom)
 DOWN = ["avdd", "vss", "drstd", "rstf", "drstb", "drst", "rstb", "rst",
         "sel0b", "sel0", "sel1b", "sel1", "sel2b", "sel2", "sel3b", "sel3"]
@@ -300,7 +302,7 @@ hline("M3", Y_DLINE, din_cols[0] - 0.3, din_cols[1] + 0.3)
 # reset and detector-reset groups at the inner ends of the NMOS and PMOS rings face each other
 # and Cdec, which keeps g, fb and din short.
 # (name, left strip net, right strip net, gate net); nets in UP go up to their trunk, vss and
-# avdd go to the ring, rstf and drstd (inverter outputs) go down with the gates.
+# avdd go to the ring, fb, rstf and drstd (inverter outputs) go down with the gates.
 # Banks alternate in direction so that an fb strip only meets fb, and a din strip din.
 NROW = []
 for k in (3, 2, 1, 0):
@@ -341,7 +343,7 @@ def switch(dev, net_l, net_r, net_g, ring_net):
         else:
             yv = dev.y + 0.145
             dev.strip_via(i, yv)
-            down.tap(net, dev.strip(i), yv)
+            (low if net in low.y else down).tap(net, dev.strip(i), yv)
     yg = dev.gate_bar("bot")
     via("Via1", dev.gate(0), yg)
     down.tap(net_g, dev.gate(0), yg)
@@ -361,6 +363,8 @@ def reset_switch(row, name):
     yj = YS + sw.w + 0.4
     jumper(left, 1, sw, 0, yj)
     jumper(sw, 1, right, 0, yj)
+    # vss shield over the switch: g's taps rise on one side, bank 0's cft taps on the other
+    up.tap("vss", sw.gate(0), YS + 0.3)
 
 
 Mos.placed = {}
@@ -395,7 +399,8 @@ up.tap("vss", XN - 1.7, RING_TOP + 0.5)
 # Amplifier under Cdec: PMOS row (M1 between its dummies, then its cascode), NMOS row below
 # ==========================================================================================
 # The dummy fingers give M1's end fingers the same neighbours as its inner ones. M1's gate bar
-# faces the g line under Cdec; out runs between the two cascodes, away from g.
+# faces the g line under Cdec; out runs between the two cascodes and under the PMOS ring, clear
+# of M1's gates.
 XAM = XD + 5.5
 YP = 38.5                     # PMOS Activ bottoms
 YN = 21.0                     # NMOS Activ bottoms
@@ -459,14 +464,19 @@ ml.strip_via(1, Y_DL)
 ml.strip_to(0, N_RING[1])
 ml.strip_to(2, N_RING[1])
 hline("M2", Y_DL, mlc.strip(0) - 0.1, ml.strip(1) + 0.1)
-# out: NMOS cascode drains up to the PMOS cascode drains
+# out: NMOS cascode drains up, under the PMOS ring, up beside M1's right dummy to the PMOS
+# cascode drains
 X_OUT = mlc.strip(1)
+X_OUTP = m1c.x - 1.0
+Y_OUTX = P_RING[1] - 2.2
 hline("M2", Y_OUTN, X_OUT - 0.1, mlc.strip(3) + 0.1)
-hline("M2", Y_OUTP, X_OUT - 0.1, m1c.strip(11) + 0.1)
-vline("M3", X_OUT, Y_OUTN - 0.15, Y_OUTP + 0.15, w=0.3)
+vline("M3", X_OUT, Y_OUTN - 0.15, Y_OUTX + 0.15, w=0.3)
 via("Via2", X_OUT, Y_OUTN)
-via("Via2", X_OUT, Y_OUTP)
-label("M3", "out", X_OUT, (Y_OUTN + Y_OUTP) / 2)
+via("Via2", X_OUT, Y_OUTX)
+hline("M2", Y_OUTX, X_OUT - 0.15, X_OUTP + 0.15)
+vline("M2", X_OUTP, Y_OUTX - 0.15, Y_OUTP + 0.15, w=0.3)
+hline("M2", Y_OUTP, X_OUTP - 0.15, m1c.strip(11) + 0.1)
+label("M3", "out", X_OUT, (Y_OUTN + Y_OUTX) / 2)
 # load gates to their ports, between the two rings
 for dev, net, yl in ((mlc, "vcn", N_RING[3] + 1.6), (ml, "vbn", N_RING[3] + 2.2)):
     yb = dev.gate_bar("top")
@@ -482,7 +492,8 @@ down.tap("vss", N_RING[0] + 1.0, N_RING[1] - 0.5)
 via("Via1", P_RING[2] + 0.5, P_RING[1] + 2.0)
 down.tap("avdd", P_RING[2] + 0.5, P_RING[1] + 2.0)
 
-up.draw(ports=("g", "fb", "din", "vdet"))
+up.draw(ports=("g", "din", "vdet"))
+low.draw(ports=("fb",))
 down.draw(ports=("avdd", "vss", "rst", "rstb", "drst", "drstb", "sel0", "sel1", "sel2", "sel3",
                  "sel0b", "sel1b", "sel2b", "sel3b"))
 

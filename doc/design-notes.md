@@ -77,3 +77,5 @@ Figures from `signoff run signoff/ctia_core.toml` (kit DRC, Magic and netgen) an
 | LVS refused the schematic | the estimated wire loads (cparasitic) are ideal elements, which can't be drawn | removed from ctia_core, ctia_amp and ctia_net; the extracted netlist carries the wiring |
 | 30 fF of extracted stray across Cf0 (fb-din 15.4, fb-g 9.0 fF), a slope ratio of about 7.4 by hand from those capacitances | the fb and din trunks ran side by side over 80 um, and top- and bottom-plate M4 lines of one bank were neighbours under the array | vss line between the fb side and the din side, bottom-plate lines, vss, then top-plate lines under each column, banks mirrored in the switch row: 6.4 fF |
 | fb-g 3.0 fF left, most of the rest of the stray | the reset switch's fb and g rose to their trunks as M2 0.63 um apart | its strips join its dummies' outer strips in M1 and rise from there, 2.6 um apart: fb-g 1.1 fF, stray across Cf0 4.5 fF (2.8 of it the unit's own fringe, which every unit has) |
+| Channel gain 0.971 at tt, csel 0 on the extracted core (0.992 on the schematic), 2.5 fF from the fb side to the g side besides the unit's fringe: fb-g 1.08, out-g 0.89, fb-din 0.33 fF | every fb strip rose across the g and din trunks (about 0.04 fF a crossing of M2 under M3); the reset dummies' fb and g taps rose side by side; out's M2 crossed M1's 30 gate fingers | fb has its own M3 trunk under the switches, inside their rings, and every fb strip goes down to it; out runs under the PMOS ring and up beside M1's right dummy: fb-g 0.33, out-g 0.18, fb-din 0.09 fF |
+| g-cft0 0.34 fF once fb went down | the fb taps had stood between the bank-0 cft0 taps and the reset dummies' g taps; without them cft0 and g rose 5.4 um apart with nothing between | a vss M2 shield over each reset switch, from the switch to the vss trunk: g-cft0 0.03 fF; 0.80 fF in all besides the unit's 2.78 fF fringe. On the extracted core (`signoff sim` channel and ratio): gain 0.978 at tt, csel 0; slope ratio 7.96 (tt), 7.93 (ff_hot) |
