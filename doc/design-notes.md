@@ -24,6 +24,7 @@ Figures are from schematic simulations at the corner named.
 | 7 mV dip on out at the release instant at csel 3 (-0.60% at the first fit point) | the fb-side dummy on rst turned on 0.15 ns after the switch had put its charge on out | fb-side dummy driven by its own inverter from rstb and retrimmed to 1.6u; -0.18% |
 | Loop bench phase of 150 deg at 1 Hz | a 1 TH hold inductor still couples into g as much as Cf does at 1 Hz | 1e15 H bench inductor |
 | Phase-margin post rejected every integrating loop | the detector's 1 GOhm shunt puts a zero at DC, so the phase is +89 deg at 1 Hz | the margin is judged from the frequency where the loop gain peaks |
+| On the extracted core with the strays across Cf cut, the channel (`signoff sim` channel, csel 0) read -0.39% FS at the release instant (ss_cold) and +0.31% 1 ns later (ff_hot), with the g-side dummy at 1.95u and the fb-side one at 1.6u | the fb strips now reach their trunk beside the fb-side dummies' gate lines (fb-rstb 0.68 fF, fb-rstf 0.53 fF, from 0.11 and 0.07); the g-side dummy moves the whole start of the ramp at every corner the same way, 0.7 / 1.2 / 1.7% FS per um (ss_cold / tt / ff_hot), so alone it balances at 0.37% (1.915u) | fb-side dummy 1.1u, which lifts the release instant by 0.29 / 0.41 / 0.55% and the ramp 1 ns later by 0.12 / 0.18 / 0.27%, then the g-side dummy 2.145u from both sensitivities: worst over the first 50 ns -0.24 / -0.08 / +0.24%, and -0.15% at csel 3, tt |
 
 ## 3. Sample-and-hold
 
