@@ -27,12 +27,17 @@ Xmnb y b vss vss sg13_hv_nmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u
 .ends dhow_nor2
 
 * ------------------------------------------------------------------------------------------
-* safe-high control: shifter output OR safe
+* safe-high control: inverted shifter read at yb, OR safe
 * ------------------------------------------------------------------------------------------
-* The shifter's safe input forces its y low, which for pd, rst and drst is the unsafe level.
-* Here safe also forces the control on: on = y + safe, off = its complement.
+* The shifter's safe input forces its y low. Fed with the command inverted and read at yb, it
+* holds pd, rst and drst on while safe is high, and its latch keeps them on after safe falls
+* until dvdd can drive the pull-down that turns them off: dvdd_ok trips 60 to 190 mV of dvdd
+* below the level at which a shifter switches. The OR with safe keeps rstb a gate delay ahead
+* of rst, as the reset dummies are timed.
 .subckt dhow_safe_on dvdd avdd vss a safe on off
-Xls dvdd avdd vss a safe y yb lvlshift
+Xin_p an a dvdd dvdd sg13_lv_pmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ as the shifter's input inverter
+Xin_n an a vss  vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xls dvdd avdd vss an safe yn y lvlshift
 Xnor avdd vss y safe off dhow_nor2
 Xinv avdd vss off on dhow_inv
 .ends dhow_safe_on
