@@ -30,9 +30,9 @@ The blocks are listed in the following table, each in one file under spice/.
 
 | block | what it is |
 |---|---|
-| ctia_amp | PMOS-input cascode common-source amplifier, 30 uA |
+| ctia_amp | PMOS-input cascode common-source amplifier, 20 uA |
 | ctia_net | Cf bank of 15 unit cells with switches on both plates, reset and detector-reset switches with dummies, Cdec |
-| ctia_core | ctia_amp and ctia_net |
+| ctia_core | ctia_amp and ctia_net, drawn (layout/ctia_core.py) |
 | sh_amp | two-stage Miller amplifier, 41 uA, driving 10 pF |
 | sh | hold capacitors Cs_r and Cs_e (0.2 pF), their switches, break-before-make gates, sh_amp |
 | bias_gen | cascode bias generator from a 1 uA input, with power-down |
@@ -80,24 +80,35 @@ and its residual from the least-squares line at tt are in doc/ramp.png. The acti
 
 Two commands cover the work:
 
-    make sim     # builds the sequencer, runs the channel at tt at all four settings, writes doc/ramp.png
+    make sim     # draws the CTIA core, builds the sequencer, runs the channel at tt at all four settings, writes doc/ramp.png
     make test    # unit tests of the measurements, then `signoff run` on every configuration in signoff/
 
+Both make the Python environment they need (build/venv, with NumPy and matplotlib) on first use.
 `make test` needs `signoff`, the project's sign-off tool, which this project requires and does not
 contain. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that everything that failed stands in signoff/pending, with its reason. It also needs ngspice with
-XSPICE and the Icarus bridge, Icarus Verilog, the IHP SG13G2 kit under $PDK_ROOT, and Python 3 with
-NumPy (matplotlib for the plot). `.ci/run` installs the Python packages into build/venv and runs
-`make test`.
+XSPICE and the Icarus bridge, Icarus Verilog, Magic, Netgen and KLayout, a Python with the klayout
+module ($PYTHON_EXE) for the layout script, and the IHP SG13G2 kit under $PDK_ROOT. `.ci/run`
+checks for these and runs `make test`.
+
+Three more targets are run by hand and recorded, not run in CI:
+
+    make layout      # build/layout/ctia_core.gds from layout/ctia_core.py
+    make crossings   # each block's shortest bench at the corner crossings (sweeps/crossings.toml)
+    make mismatch    # the channel at csel 0 over 20 mismatch samples (sweeps/mismatch.toml)
 
 ## 4. Files
+
+The repository is laid out as the following table shows.
 
 | folder | contents |
 |---|---|
 | spice/ | one subcircuit a block, hand-written |
+| layout/ | the CTIA core's layout script (klayout.db with the kit's PCells) and its picture's script |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | benches/ | ngspice decks; rig.inc is the channel's surroundings (supplies, photodiode, MCU) and seq_drive.inc the cosimulated sequencer with its standard-cell drivers. sh_tran.sp, the hold's read transient on its own, is not a sign-off bench and is run by hand with a corner's model header |
 | meas/ | ramp fit, loop-gain extraction and the benches' post scripts |
 | tests/ | unit tests of meas/, and the planted faults in tests/faults/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design notes, the review tables and the ramp plot |
+| signoff/ | the sign-off configurations (dhow_ramp.toml, ctia_core.toml), the locked limits and the pending list |
+| sweeps/ | configurations of the crossing and mismatch sweeps, outside CI |
+| doc/ | design notes, the review tables, the crossing and mismatch records, the ramp plot and the core's layout picture |
