@@ -1,0 +1,158 @@
+# dhow-ramp corner crossings and mismatch
+
+The specification's three corners (tt, ss_cold, ff_hot) tie slow transistors to cold, the low
+supply and slow passives, and fast transistors to heat, the high supply and fast passives. The
+ranges also allow the crossings below, at which each block's shortest bench was run once, outside
+CI. The channel at csel 0 was also run over 20 fixed-seed mismatch samples at tt. Every figure
+here comes from the schematics, simulated in ngspice with the kit's models.
+
+## 1. Corners
+
+The four crossings are listed in the following table, next to the locked corners they cross.
+
+| corner | transistors | avdd | temperature | res, cap, hbt | dvdd |
+|---|---|---|---|---|---|
+| ss_cold_hv | ss | 3.6 V | -40 C | wcs | 1.08 V |
+| ff_hot_lv | ff | 3.0 V | 85 C | bcs | 1.32 V |
+| ff_wcs | ff | 3.6 V | 85 C | wcs | 1.32 V |
+| ss_bcs | ss | 3.0 V | -40 C | bcs | 1.08 V |
+| ss_cold (locked) | ss | 3.0 V | -40 C | wcs | 1.08 V |
+| ff_hot (locked) | ff | 3.6 V | 85 C | bcs | 1.32 V |
+
+## 2. Runs
+
+The configurations are in sweeps/, outside signoff/, so CI does not run them. Each run is listed
+in the following table with its command, from the project's root, and the commit it ran on.
+
+| run | command | commit |
+|---|---|---|
+| crossings | `make crossings`, which runs `signoff run sweeps/crossings.toml --only spec -j 3 --out build/crossings` | 0b4b011 |
+| detector follow | `signoff sim sweeps/crossings.toml dvdd_ok --samples 0 -j 1 --out build/crossings_dvdd_ok` | 8220b89 |
+| blocks at the locked corners | `signoff sim sweeps/blocks.toml dvdd_ok lvlshift --samples 0 -j 1 --out build/blocks` | 8220b89 |
+| mismatch | `make mismatch SWEEP_JOBS=2`, which runs `signoff run sweeps/mismatch.toml --only spec -j 2 --out build/mismatch` | 5209843 |
+| first crossings | `make crossings`, before the transient benches started from the unpowered circuit | 4a5a1ec |
+
+One bench at one crossing is rerun with `signoff sim sweeps/crossings.toml BENCH --corner CORNER
+--samples 0`. `signoff validate` accepts the configurations in sweeps/, and `--only spec` leaves
+out the lock check, which has no locked limits of these names to compare.
+
+The benches dvdd_ok and lvlshift are the two blocks' own. dvdd_ok ramps dvdd up and down at
+1 V/ms under avdd, with the macro's twelve safe inputs as its load, and reads the trip points, the
+detector's own supply current and the level of safe with dvdd absent and present. It also reads
+how far dvdd must rise past the trip before a shifter whose input is high turns its output on.
+lvlshift drives one shifter from the sequencer's standard-cell buffer, loads each output with two
+decoder gates (the csel shifters' load, the heaviest in the macro), and reads delay and 10-90%
+edges both ways, the forced level of y with safe high, and the static current in four states.
+The dark bench is the channel bench with the photocurrent set to zero.
+
+## 3. Crossing results
+
+The figures of the crossings run are given in the following table, one line for each row and
+setting. Limits are the specification's, except the detector and shifter rows, which are the
+project's own.
+
+| row | figure | limit | ss_cold_hv | ff_hot_lv | ff_wcs | ss_bcs | result |
+|---|---|---|---|---|---|---|---|
+| inl | channel.inl_pct, csel 0 | at most 1% FS | 0.274 | 0.183 | 0.187 | 0.247 | met |
+| inl | channel.inl_pct, csel 3 | at most 1% FS | 0.174 | 0.135 | 0.123 | 0.183 | met |
+| gain_corners | channel.gain, csel 0 | 0.85 to 1.15 | 0.9032 | 1.0975 | 0.8997 | 1.1019 | met |
+| gain_corners | channel.gain, csel 3 | 0.85 to 1.15 | 0.9033 | 1.1012 | 0.9024 | 1.1021 | met |
+| active_current | channel.i_avdd_ua, csel 3 (uA) | at most 160 uA | 69.2 | 67.7 | 69.2 | 67.5 | met |
+| ctia_pm | ctia_loop.pm_deg, csel 0 (deg) | at least 55 deg | 83.3 | 85.5 | 85.4 | 83.2 | met |
+| ctia_pm | ctia_loop.pm_deg, csel 1 (deg) | at least 55 deg | 80.9 | 83.1 | 83.2 | 80.7 | met |
+| ctia_pm | ctia_loop.pm_deg, csel 2 (deg) | at least 55 deg | 79.6 | 81.6 | 81.8 | 79.1 | met |
+| ctia_pm | ctia_loop.pm_deg, csel 3 (deg) | at least 55 deg | 79.2 | 81.0 | 81.2 | 78.7 | met |
+| ctia_noise | ctia_noise.vn_1k_nv (nV/rtHz) | at most 100 nV/rtHz | 40.8 | 51.1 | 51.1 | 40.8 | met |
+| sh_pm | sh_loop.pm_deg (deg) | at least 55 deg | 84.2 | 69.1 | 78.7 | 73.8 | met |
+| startup | startup.t_bias_us (us) | at most 20 us | 1.74 | 2.52 | 2.50 | 1.75 | met |
+| pd_current | pd.i_avdd_na (nA) | at most 100 nA | 3.3 | 8.7 | 15.8 | not measured | missed |
+| dvdd_trip_up | dvdd_ok.trip_up_v (V) | 0.3 to 0.9 V | 0.708 | 0.485 | 0.529 | 0.667 | met |
+| dvdd_trip_down | dvdd_ok.trip_down_v (V) | 0.3 to 0.9 V | 0.562 | 0.303 | 0.357 | 0.343 | met |
+| dvdd_follow | dvdd_ok.follow_gap_mv (mV) | at most 10 mV | 153 (missed) | 103 (missed) | 64 (missed) | 191 (missed) | missed |
+| dvdd_ok_current | dvdd_ok.i_max_na (nA) | at most 10 nA | 2.79 | 2.58 | 5.87 | 0.46 | met |
+| dvdd_safe_absent | dvdd_ok.safe_absent_pct (% avdd) | at least 90% | 100.0 | 100.0 | 100.0 | 100.0 | met |
+| dvdd_safe_present | dvdd_ok.safe_present_pct (% avdd) | -10 to 10% | 1.4e-10 | 2.1e-06 | 2.2e-06 | 1.3e-10 | met |
+| shift_delay | lvlshift.tpd_max_ns (ns) | at most 10 ns | 1.47 | 1.20 | 1.07 | 1.42 | met |
+| shift_edge | lvlshift.edge_max_ns (ns) | at most 2 ns | 0.52 | 0.49 | 0.47 | 0.52 | met |
+| shift_safe | lvlshift.y_safe_v (V) | -0.1 to 0.1 V | 5.2e-12 | 6.2e-08 | 8.0e-08 | 3.9e-12 | met |
+| shift_current | lvlshift.i_static_na (nA) | at most 8 nA | 0.05 | 0.23 | 0.29 | 0.05 | met |
+
+The dvdd_ok lines come from the detector follow run, the others from the crossings run. The
+channel lines are the full-scale conversion at each setting. The CTIA loop margins at csel 1 and
+2 lie between those at csel 0 and 3, and the worst is the integrating loop at csel 3 and ss_bcs
+(vdet 1.4 V).
+The gain follows cap_cmim, slow (wcs) near 0.90 and fast (bcs) near 1.10, as at the locked
+corners. At ss_bcs the CTIA resets lowest (out 2.24 V) and its 1.32 V ramp ends at 0.957 V, the
+lowest end level of all corners, with inl at csel 0 at 0.247% FS.
+
+## 4. Misses
+
+Two rows are missed, and both come from one fault between the supply detector and the level
+shifters. At every crossing dvdd_ok releases safe before dvdd is high enough for a shifter to
+switch. The detector follow figures are given in the following table, from the detector follow
+run at the crossings and the blocks run at the locked corners (dvdd rising at 1 V/ms).
+
+| corner | run | trip_up_v (V) | follow_v (V) | follow_gap_mv (mV) | row (at most 10 mV) |
+|---|---|---|---|---|---|
+| ss_cold_hv | detector follow | 0.708 | 0.861 | 153 | missed |
+| ff_hot_lv | detector follow | 0.485 | 0.588 | 103 | missed |
+| ff_wcs | detector follow | 0.529 | 0.593 | 64 | missed |
+| ss_bcs | detector follow | 0.667 | 0.858 | 191 | missed |
+| tt | blocks | 0.596 | 0.738 | 142 | missed |
+| ss_cold | blocks | 0.671 | 0.858 | 187 | missed, run void (see below) |
+| ff_hot | blocks | 0.528 | 0.592 | 65 | missed |
+
+A shifter whose input is high (pd, rst, drst and az while en is low) keeps its safe output until
+dvdd reaches the follow level, so in the gap pd, rst and drst are off at the analog while the
+sequencer holds them on. The pd bench ramps dvdd from 0 to its full value in 10 us with en low. At
+ss_bcs safe fell at 47.73 us with dvdd at 0.834 V, pd_h, rst_h and drst_h fell with it, the
+analog supply current rose to about 100 uA, and at 48.13 us (dvdd 0.878 V), as the four
+shifters flipped back, ngspice stopped with "Timestep too small". pd_current at ss_bcs therefore
+has no value. The figures before the stop come from a copy of that run's deck saving every node
+(the pd bench itself saves only the supply current). The other crossings passed the same gap
+without a stop, and their power-down currents, read after dvdd has settled, meet the row.
+
+The detector's dvdd-gated NMOS (0.3u/6u) trips where it sinks its nA mirror current, while the
+shifter's 4u/0.45u pull-down must overcome the latch PMOS at tens of uA, by estimate about two
+decades more current per square. The trip therefore sits 60 to 190 mV of gate drive lower, and
+the gap is widest for slow transistors at -40 C, where the shifter needs 0.86 V. No size change
+of either block closes it: by the subthreshold slope (about 60 mV a decade at -40 C, an estimate)
+ten times less sense current raises the trip by about 60 mV, and a weaker latch PMOS slows the
+shifter's own edge. The mend is a trip set by a replica of the
+shifter's pull-down against a scaled copy of its latch current, or a shifter that switches at
+lower drive. Neither block was changed, and the case stays a listed miss (doc/design-notes.md,
+section 4).
+
+The first crossings run (commit 4a5a1ec) also missed startup at ss_bcs: ngspice found no
+operating point with the supply at 0 V ("Transient op failed, timestep too small"). The benches
+have since started from the unpowered circuit (tran uic), and at 0b4b011 startup at ss_bcs reads
+1.75 us. The table in section 3 holds the second run's figures, which differ from the first's by
+the two changes between the runs: the CTIA core's estimated wire loads left its schematic, and
+the benches start from the unpowered circuit.
+
+At the locked corners the blocks run met every level-shifter row (delay 1.03 to 1.48 ns, edges
+0.42 to 0.58 ns, static current 0.05 to 0.29 nA) and the detector rows at tt and ff_hot. At
+ss_cold its dvdd_ok run stopped at 2.374 ms, as safe rose on the falling dvdd at 0.306 V, with
+"Timestep too small" at the analog supply node, so signoff voided the run and every dvdd_ok row
+at ss_cold reads as not measured. The follow figures above for ss_cold were printed from the part
+of the run before the stop.
+
+## 5. Mismatch
+
+The channel bench and the dark bench ran at tt and csel 0 over 20 mismatch samples (signoff's
+seeds 1 to 20, the kit's mismatch models of transistors, resistors and capacitors). The dark bench
+is the channel bench with the photocurrent at zero, and its pedestal_pct is the reset read minus
+the end read, at the rising edges of held[0] and held[1], in % of the 1.2 V full scale. Every
+sample met its row. The spread of each figure is given in the following table; the margin runs
+from the mean to the nearer limit, and the last two columns give the share of it taken by the
+sample farthest from the mean on that side and by three sigma.
+
+| row | figure | limit | min | max | mean | sigma | margin | farthest sample | 3 sigma |
+|---|---|---|---|---|---|---|---|---|---|
+| inl_mismatch | channel.inl_pct (% FS) | at most 1 | 0.111 | 0.198 | 0.148 | 0.025 | 0.852 | 5.8% | 8.9% |
+| gain_mismatch | channel.gain | 0.97 to 1.03 | 0.9910 | 0.9939 | 0.9927 | 0.0008 | 0.0227 | 7.2% | 10.5% |
+| pedestal_mismatch | dark.pedestal_pct (% FS) | -1 to 1, own bound, stretch | -0.022 | 0.034 | 0.007 | 0.016 | 0.993 | 2.8% | 4.8% |
+
+No spread comes near half a row's margin. The largest share is three sigma of the gain, 10.5%
+of the 0.0227 between its mean and the 0.97 limit. The dark pedestal stays within 0.035% FS, and the input charge of the
+dark runs between the two sampling instants is under 0.01 fC.
