@@ -17,8 +17,8 @@ Rdvdd dvdd_s dvdd 1
 
 Xdut avdd_ok 0 dvdd safe dvdd_ok
 
-* load: the macro's twelve safe inputs; one shifter's input is high, as pd, rst, drst and az
-* are while en is low, so its y must rise as soon as safe falls
+* load: the macro's twelve safe inputs; one shifter's input is high, as az's is while en is
+* low, and its y rises once dvdd can drive the shifter's pull-down
 Ra a_hi dvdd 1k
 Xl1  dvdd avdd 0 a_hi safe ly1  lyb1  lvlshift
 Xl2  dvdd avdd 0 0 safe ly2  lyb2  lvlshift

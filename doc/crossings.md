@@ -29,6 +29,7 @@ in the following table with its command, from the project's root, and the commit
 | crossings | `make crossings`, which runs `signoff run sweeps/crossings.toml --only spec -j 3 --out build/crossings` | 0b4b011 |
 | detector follow | `signoff sim sweeps/crossings.toml dvdd_ok --samples 0 -j 1 --out build/crossings_dvdd_ok` | 8220b89 |
 | blocks at the locked corners | `signoff sim sweeps/blocks.toml dvdd_ok lvlshift --samples 0 -j 1 --out build/blocks` | 8220b89 |
+| top-level rerun | `signoff sim sweeps/crossings.toml pd channel --samples 0 -j 3 --out build/crossings_top` | 5c93aa1 |
 | mismatch | `make mismatch SWEEP_JOBS=2`, which runs `signoff run sweeps/mismatch.toml --only spec -j 2 --out build/mismatch` | 5209843 |
 | first crossings | `make crossings`, before the transient benches started from the unpowered circuit | 4a5a1ec |
 
@@ -53,8 +54,8 @@ project's own.
 
 | row | figure | limit | ss_cold_hv | ff_hot_lv | ff_wcs | ss_bcs | result |
 |---|---|---|---|---|---|---|---|
-| inl | channel.inl_pct, csel 0 | at most 1% FS | 0.274 | 0.183 | 0.187 | 0.247 | met |
-| inl | channel.inl_pct, csel 3 | at most 1% FS | 0.174 | 0.135 | 0.123 | 0.183 | met |
+| inl | channel.inl_pct, csel 0 | at most 1% FS | 0.145 | 0.406 | 0.462 | 0.123 | met |
+| inl | channel.inl_pct, csel 3 | at most 1% FS | 0.087 | 0.032 | 0.020 | 0.100 | met |
 | gain_corners | channel.gain, csel 0 | 0.85 to 1.15 | 0.9032 | 1.0975 | 0.8997 | 1.1019 | met |
 | gain_corners | channel.gain, csel 3 | 0.85 to 1.15 | 0.9033 | 1.1012 | 0.9024 | 1.1021 | met |
 | active_current | channel.i_avdd_ua, csel 3 (uA) | at most 160 uA | 69.2 | 67.7 | 69.2 | 67.5 | met |
@@ -65,7 +66,7 @@ project's own.
 | ctia_noise | ctia_noise.vn_1k_nv (nV/rtHz) | at most 100 nV/rtHz | 40.8 | 51.1 | 51.1 | 40.8 | met |
 | sh_pm | sh_loop.pm_deg (deg) | at least 55 deg | 84.2 | 69.1 | 78.7 | 73.8 | met |
 | startup | startup.t_bias_us (us) | at most 20 us | 1.74 | 2.52 | 2.50 | 1.75 | met |
-| pd_current | pd.i_avdd_na (nA) | at most 100 nA | 3.3 | 8.7 | 15.8 | not measured | missed |
+| pd_current | pd.i_avdd_na (nA) | at most 100 nA | 3.3 | 8.7 | 15.7 | 1.2 | met |
 | dvdd_trip_up | dvdd_ok.trip_up_v (V) | 0.3 to 0.9 V | 0.708 | 0.485 | 0.529 | 0.667 | met |
 | dvdd_trip_down | dvdd_ok.trip_down_v (V) | 0.3 to 0.9 V | 0.562 | 0.303 | 0.357 | 0.343 | met |
 | dvdd_follow | dvdd_ok.follow_gap_mv (mV) | at most 10 mV | 153 (missed) | 103 (missed) | 64 (missed) | 191 (missed) | missed |
@@ -77,20 +78,24 @@ project's own.
 | shift_safe | lvlshift.y_safe_v (V) | -0.1 to 0.1 V | 5.2e-12 | 6.2e-08 | 8.0e-08 | 3.9e-12 | met |
 | shift_current | lvlshift.i_static_na (nA) | at most 8 nA | 0.05 | 0.23 | 0.29 | 0.05 | met |
 
-The dvdd_ok lines come from the detector follow run, the others from the crossings run. The
-channel lines are the full-scale conversion at each setting. The CTIA loop margins at csel 1 and
+The channel and pd lines come from the top-level rerun, the dvdd_ok lines from the detector
+follow run, and the others from the crossings run. The channel lines are the full-scale
+conversion at each setting. In the crossings run, before the pd, rst and drst shifters took their
+command inverted (section 4), inl read 0.18 to 0.27% FS at csel 0 and 0.12 to 0.18% FS at csel 3.
+The rerun's release edges move it to 0.41 and 0.46% FS at csel 0 at the fast crossings, under the
+1% limit and the 0.5% stretch, and to 0.02 to 0.10% FS at csel 3. The CTIA loop margins at csel 1 and
 2 lie between those at csel 0 and 3, and the worst is the integrating loop at csel 3 and ss_bcs
 (vdet 1.4 V).
 The gain follows cap_cmim, slow (wcs) near 0.90 and fast (bcs) near 1.10, as at the locked
-corners. At ss_bcs the CTIA resets lowest (out 2.24 V) and its 1.32 V ramp ends at 0.957 V, the
-lowest end level of all corners, with inl at csel 0 at 0.247% FS.
+corners. At ss_bcs the CTIA resets lowest (out 2.24 V) and its 1.32 V ramp ends at 0.96 V, the
+lowest end level of all corners, with inl at csel 0 at 0.123% FS.
 
 ## 4. Misses
 
-Two rows are missed, and both come from one fault between the supply detector and the level
-shifters. At every crossing dvdd_ok releases safe before dvdd is high enough for a shifter to
-switch. The detector follow figures are given in the following table, from the detector follow
-run at the crossings and the blocks run at the locked corners (dvdd rising at 1 V/ms).
+One row of the blocks is missed at every corner: dvdd_ok releases safe before dvdd is high
+enough for a shifter to switch. The detector follow figures are given in the following table,
+from the detector follow run at the crossings and the blocks run at the locked corners (dvdd
+rising at 1 V/ms).
 
 | corner | run | trip_up_v (V) | follow_v (V) | follow_gap_mv (mV) | row (at most 10 mV) |
 |---|---|---|---|---|---|
@@ -102,15 +107,20 @@ run at the crossings and the blocks run at the locked corners (dvdd rising at 1 
 | ss_cold | blocks | 0.671 | 0.858 | 187 | missed, run void (see below) |
 | ff_hot | blocks | 0.528 | 0.592 | 65 | missed |
 
-A shifter whose input is high (pd, rst, drst and az while en is low) keeps its safe output until
-dvdd reaches the follow level, so in the gap pd, rst and drst are off at the analog while the
-sequencer holds them on. The pd bench ramps dvdd from 0 to its full value in 10 us with en low. At
-ss_bcs safe fell at 47.73 us with dvdd at 0.834 V, pd_h, rst_h and drst_h fell with it, the
-analog supply current rose to about 100 uA, and at 48.13 us (dvdd 0.878 V), as the four
-shifters flipped back, ngspice stopped with "Timestep too small". pd_current at ss_bcs therefore
-has no value. The figures before the stop come from a copy of that run's deck saving every node
-(the pd bench itself saves only the supply current). The other crossings passed the same gap
-without a stop, and their power-down currents, read after dvdd has settled, meet the row.
+A shifter whose input is high keeps its safe output until dvdd reaches the follow level. At
+commit 0b4b011 the pd, rst and drst shifters took their command as it is, so in the gap those
+controls were off at the analog while the sequencer held them on. The pd bench ramps dvdd from 0
+to its full value in 10 us with en low. At ss_bcs safe fell at 47.73 us with dvdd at 0.834 V,
+pd_h, rst_h and drst_h fell with it, the analog supply current rose to about 100 uA, and at
+48.13 us (dvdd 0.878 V), as the shifters flipped back, ngspice stopped with "Timestep too small",
+so the crossings run has no pd_current at ss_bcs. These figures come from a copy of that run's
+deck saving every node (the pd bench saves only the supply current).
+
+Since commit 9980052 those three shifters take the command inverted and are read at yb, so their
+latch holds pd, rst and drst on through the gap, and only controls whose safe level is off (az,
+the hold switches, csel) stay off a little longer. The top-level rerun at 5c93aa1 gives
+pd_current 1.24 nA at ss_bcs (3.3, 8.7 and 15.7 nA at the other crossings), and the channel
+lines of section 3 come from it. The gap itself stays, and dvdd_follow stays missed.
 
 The detector's dvdd-gated NMOS (0.3u/6u) trips where it sinks its nA mirror current, while the
 shifter's 4u/0.45u pull-down must overcome the latch PMOS at tens of uA, by estimate about two
@@ -118,17 +128,15 @@ decades more current per square. The trip therefore sits 60 to 190 mV of gate dr
 the gap is widest for slow transistors at -40 C, where the shifter needs 0.86 V. No size change
 of either block closes it: by the subthreshold slope (about 60 mV a decade at -40 C, an estimate)
 ten times less sense current raises the trip by about 60 mV, and a weaker latch PMOS slows the
-shifter's own edge. The mend is a trip set by a replica of the
-shifter's pull-down against a scaled copy of its latch current, or a shifter that switches at
-lower drive. Neither block was changed, and the case stays a listed miss (doc/design-notes.md,
-section 4).
+shifter's own edge. A trip set by a replica of the shifter's pull-down against a scaled copy of
+its latch current would close it. Neither block was changed (doc/design-notes.md, section 4).
 
 The first crossings run (commit 4a5a1ec) also missed startup at ss_bcs: ngspice found no
 operating point with the supply at 0 V ("Transient op failed, timestep too small"). The benches
 have since started from the unpowered circuit (tran uic), and at 0b4b011 startup at ss_bcs reads
-1.75 us. The table in section 3 holds the second run's figures, which differ from the first's by
-the two changes between the runs: the CTIA core's estimated wire loads left its schematic, and
-the benches start from the unpowered circuit.
+1.75 us. The second run's figures differ from the first's by the two changes between the runs:
+the CTIA core's estimated wire loads left its schematic, and the benches start from the
+unpowered circuit.
 
 At the locked corners the blocks run met every level-shifter row (delay 1.03 to 1.48 ns, edges
 0.42 to 0.58 ns, static current 0.05 to 0.29 nA) and the detector rows at tt and ff_hot. At
@@ -153,6 +161,8 @@ sample farthest from the mean on that side and by three sigma.
 | gain_mismatch | channel.gain | 0.97 to 1.03 | 0.9910 | 0.9939 | 0.9927 | 0.0008 | 0.0227 | 7.2% | 10.5% |
 | pedestal_mismatch | dark.pedestal_pct (% FS) | -1 to 1, own bound, stretch | -0.022 | 0.034 | 0.007 | 0.016 | 0.993 | 2.8% | 4.8% |
 
-No spread comes near half a row's margin. The largest share is three sigma of the gain, 10.5%
+The mismatch run predates commit 9980052, whose release edges moved inl at csel 0 at the fast
+crossings (section 3), and it was not rerun after it. In that run no spread comes near half a
+row's margin. The largest share is three sigma of the gain, 10.5%
 of the 0.0227 between its mean and the 0.97 limit. The dark pedestal stays within 0.035% FS, and the input charge of the
 dark runs between the two sampling instants is under 0.01 fC.

@@ -46,7 +46,7 @@ Figures are from schematic simulations at the corner named.
 |---|---|---|
 | dvdd_ok stuck mid-rail drawing 13.7 uA | the first inverter's NMOS source was on the sense diode node, and its crowbar current starved the dvdd-gated device | inverter source to vss |
 | dvdd_ok mid-rail at 6 uA after the operating point, 44 uA crowbar for ms | an off-PMOS leakage pull-up gave 0.2 pA at ss_cold, below gmin, and leakage spans four decades over the corners | its own nA reference from a four-diode PMOS stack, a mirror pull-up and a keeper |
-| dvdd_ok releases safe 64 to 191 mV of dvdd before a shifter with its input high can turn on (ss_bcs: trip 0.667 V, on at 0.858 V), at the crossings and the locked corners; in the gap pd, rst and drst are off at the analog, which powers up (about 100 uA in the pd bench at ss_bcs, whose transient stops there) | the detector's dvdd-gated NMOS trips at nA, while the shifter's pull-down must overcome its latch PMOS at tens of uA, so the two thresholds lie apart and do not track | open: no small change of either block closes 190 mV; the trip must follow a replica of the shifter's pull-down, or the shifter must switch at lower drive (doc/crossings.md, section 4) |
+| dvdd_ok releases safe 64 to 191 mV of dvdd before a shifter with its input high can turn on (ss_bcs: trip 0.667 V, on at 0.858 V), at the crossings and the locked corners; in the gap pd, rst and drst are off at the analog, which powers up (about 100 uA in the pd bench at ss_bcs, whose transient stops there) | the detector's dvdd-gated NMOS trips at nA, while the shifter's pull-down must overcome its latch PMOS at tens of uA, so the two thresholds lie apart and do not track | pd, rst and drst shifters take their command inverted and are read at yb, so their latch holds those controls on through the gap (pd at ss_bcs 1.24 nA); the gap itself stays open, since no small change of either block closes 190 mV (doc/crossings.md, section 4) |
 
 ## 5. Channel
 
