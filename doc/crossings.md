@@ -163,6 +163,8 @@ sample farthest from the mean on that side and by three sigma.
 
 The mismatch run predates commit 9980052, whose release edges moved inl at csel 0 at the fast
 crossings (section 3), and it was not rerun after it. In that run no spread comes near half a
-row's margin. The largest share is three sigma of the gain, 10.5%
+row's margin. One nominal run at 9f5b152 (`signoff sim signoff/dhow_ramp.toml channel --corner tt
+--at csel=0 --samples 0 --schematic`) reads inl 0.299% FS and gain 0.9923 at tt and csel 0, so
+the inl margin is now 0.70, of which the spread above would take about 11% at three sigma. The largest share is three sigma of the gain, 10.5%
 of the 0.0227 between its mean and the 0.97 limit. The dark pedestal stays within 0.035% FS, and the input charge of the
 dark runs between the two sampling instants is under 0.01 fC.
