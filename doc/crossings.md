@@ -80,10 +80,12 @@ project's own.
 
 The channel and pd lines come from the top-level rerun, the dvdd_ok lines from the detector
 follow run, and the others from the crossings run. The channel lines are the full-scale
-conversion at each setting. In the crossings run, before the pd, rst and drst shifters took their
-command inverted (section 4), inl read 0.18 to 0.27% FS at csel 0 and 0.12 to 0.18% FS at csel 3.
-The rerun's release edges move it to 0.41 and 0.46% FS at csel 0 at the fast crossings, under the
-1% limit and the 0.5% stretch, and to 0.02 to 0.10% FS at csel 3. The CTIA loop margins at csel 1 and
+conversion at each setting. In the crossings run inl read 0.18 to 0.27% FS at csel 0 and 0.12
+to 0.18% FS at csel 3. Two changes at the release lie between the runs: the pd, rst and drst
+shifters take their command inverted (9980052, section 4), and the CTIA reset dummies were
+retrimmed on the extracted core (a1d74ef). On the schematic they move inl at csel 0 to 0.41 and
+0.46% FS at the fast crossings, under the 1% limit and the 0.5% stretch, and at csel 3 to 0.02
+to 0.10% FS. The CTIA loop margins at csel 1 and
 2 lie between those at csel 0 and 3, and the worst is the integrating loop at csel 3 and ss_bcs
 (vdet 1.4 V).
 The gain follows cap_cmim, slow (wcs) near 0.90 and fast (bcs) near 1.10, as at the locked
@@ -161,10 +163,10 @@ sample farthest from the mean on that side and by three sigma.
 | gain_mismatch | channel.gain | 0.97 to 1.03 | 0.9910 | 0.9939 | 0.9927 | 0.0008 | 0.0227 | 7.2% | 10.5% |
 | pedestal_mismatch | dark.pedestal_pct (% FS) | -1 to 1, own bound, stretch | -0.022 | 0.034 | 0.007 | 0.016 | 0.993 | 2.8% | 4.8% |
 
-The mismatch run predates commit 9980052, whose release edges moved inl at csel 0 at the fast
-crossings (section 3), and it was not rerun after it. In that run no spread comes near half a
+The mismatch run predates commits 9980052 and a1d74ef, which moved inl at csel 0 at the fast
+crossings (section 3), and it was not rerun after them. In that run no spread comes near half a
 row's margin. One nominal run at 9f5b152 (`signoff sim signoff/dhow_ramp.toml channel --corner tt
---at csel=0 --samples 0 --schematic`) reads inl 0.299% FS and gain 0.9923 at tt and csel 0, so
+--at csel=0 --samples 0 --schematic`, schematic CTIA core) reads inl 0.299% FS and gain 0.9923 at tt and csel 0, so
 the inl margin is now 0.70, of which the spread above would take about 11% at three sigma. The largest share is three sigma of the gain, 10.5%
 of the 0.0227 between its mean and the 0.97 limit. The dark pedestal stays within 0.035% FS, and the input charge of the
 dark runs between the two sampling instants is under 0.01 fC.
