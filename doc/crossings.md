@@ -3,8 +3,9 @@
 The specification's three corners (tt, ss_cold, ff_hot) tie slow transistors to cold, the low
 supply and slow passives, and fast transistors to heat, the high supply and fast passives. The
 ranges also allow the crossings below, at which each block's shortest bench was run once, outside
-CI. The channel at csel 0 was also run over 20 fixed-seed mismatch samples at tt. Every figure
-here comes from the schematics, simulated in ngspice with the kit's models.
+CI. The channel at csel 0 was also run over 20 fixed-seed mismatch samples at tt. Sections 3 to 5
+come from the schematics and section 6 from the extracted CTIA core with the other blocks'
+schematics, all simulated in ngspice with the kit's models.
 
 ## 1. Corners
 
@@ -32,6 +33,7 @@ in the following table with its command, from the project's root, and the commit
 | top-level rerun | `signoff sim sweeps/crossings.toml pd channel --samples 0 -j 3 --out build/crossings_top` | 5c93aa1 |
 | mismatch | `make mismatch SWEEP_JOBS=2`, which runs `signoff run sweeps/mismatch.toml --only spec -j 2 --out build/mismatch` | 5209843 |
 | first crossings | `make crossings`, before the transient benches started from the unpowered circuit | 4a5a1ec |
+| extracted core | `signoff sim sweeps/crossings.toml channel ctia_loop ratio --samples 0 -j 3 --out /tmp/w1/xc`, with the CTIA core's layout key in sweeps/crossings.toml | 9980052 (with that key) |
 
 One bench at one crossing is rerun with `signoff sim sweeps/crossings.toml BENCH --corner CORNER
 --samples 0`. `signoff validate` accepts the configurations in sweeps/, and `--only spec` leaves
@@ -170,3 +172,24 @@ row's margin. One nominal run at 9f5b152 (`signoff sim signoff/dhow_ramp.toml ch
 the inl margin is now 0.70, of which the spread above would take about 11% at three sigma. The largest share is three sigma of the gain, 10.5%
 of the 0.0227 between its mean and the 0.97 limit. The dark pedestal stays within 0.035% FS, and the input charge of the
 dark runs between the two sampling instants is under 0.01 fC.
+
+## 6. Extracted core at the crossings
+
+Once the CTIA core was drawn, sweeps/crossings.toml took its layout key, as signoff/dhow_ramp.toml
+does, and the channel, the CTIA loop and the slope ratio ran again at the four crossings on the
+extracted core (the extracted core run of section 2). The release dummies are trimmed on the
+extracted core, so its figures, not the schematic's channel lines of section 3, are the ones that
+describe the design. Every row was met, as the following table shows.
+
+| row | figure | limit | ss_cold_hv | ff_hot_lv | ff_wcs | ss_bcs | result |
+|---|---|---|---|---|---|---|---|
+| inl | channel.inl_pct, csel 0 (% FS) | at most 1 | 0.203 | 0.116 | 0.177 | 0.276 | met |
+| inl | channel.inl_pct, csel 3 (% FS) | at most 1 | 0.166 | 0.144 | 0.137 | 0.162 | met |
+| gain_corners | channel.gain, csel 0 | 0.85 to 1.15 | 0.8915 | 1.0801 | 0.8878 | 1.0845 | met |
+| gain_corners | channel.gain, csel 3 | 0.85 to 1.15 | 0.8953 | 1.0893 | 0.8944 | 1.0901 | met |
+| active_current | channel.i_avdd_ua, csel 3 (uA) | at most 160 | 69.2 | 67.7 | 69.2 | 67.5 | met |
+| slope_ratio | ratio.slope_ratio | 7.76 to 8.24 | 7.966 | 7.934 | 7.942 | 7.959 | met |
+| ctia_pm | ctia_loop.pm_deg, worst of csel 0 to 3 (deg) | at least 55 | 80.6 | 82.1 | 82.4 | 80.0 | met |
+
+The lowest ramp end is 0.968 V at ss_bcs (csel 3), and the hold capacitors' top plates stay
+between 0.61 and 2.24 V. The CTIA loop's closed-loop time constant at csel 0 is 17.3 to 24.8 ns.
