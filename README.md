@@ -46,35 +46,46 @@ takes 166 clocks of a 10 MHz clock; its table is at the head of the source.
 
 ## 2. Results
 
-Every figure below comes from the schematics (no block is drawn yet), simulated in ngspice at the
-corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 85 C). The runs were
-`signoff sim signoff/dhow_ramp.toml channel ratio wake pd ctia_loop ctia_noise sh_loop startup`
-on the current sources; the channel figures are for full-scale input at each of the four settings.
-The worst value over the runs is given, with where it occurs.
+The figures below come from the CI run of commit ef3ba3b (`bash .ci/run` in a fresh clone, empty
+HOME), simulated in ngspice at the corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C) and ff_hot
+(3.6 V, 85 C). The CTIA core is simulated from its extracted layout (capacitance only) and every
+other block from its schematic; signoff's table labels these runs "schematic" because not every
+block is drawn. The channel figures are for full-scale input at each of the four settings, and
+the worst value over the runs is given with where it occurs.
 
-| row | limit | worst (schematic) | at |
+| row | limit | worst | at |
 |---|---|---|---|
-| inl (channel.inl_pct) | at most 1% FS | 0.21% | ss_cold, csel 2 |
-| inl_stretch | at most 0.5% FS | 0.21% | ss_cold, csel 2 |
-| slope_ratio (ratio.slope_ratio) | 7.76 to 8.24 | 7.977 to 7.999 | ff_hot / tt |
-| slope_ratio_mismatch, 20 samples | 7.76 to 8.24 | 7.984 to 8.012 | tt |
-| ctia_pm (ctia_loop.pm_deg) | at least 55 deg | 76.8 deg | ss_cold, csel 3 |
-| ctia_noise (ctia_noise.vn_1k_nv, .noise estimate) | at most 100 nV/rtHz | 52.4 nV/rtHz | ff_hot |
+| inl (channel.inl_pct) | at most 1% FS | 0.24% | ss_cold, csel 0 |
+| inl_stretch | at most 0.5% FS | 0.24% | ss_cold, csel 0 |
+| slope_ratio (ratio.slope_ratio) | 7.76 to 8.24 | 7.935 to 7.967 | ff_hot / tt |
+| slope_ratio_mismatch, 20 samples | 7.76 to 8.24 | 7.944 to 7.972 | tt |
+| ctia_pm (ctia_loop.pm_deg) | at least 55 deg | 79.5 deg | ss_cold, csel 2 |
+| ctia_noise (ctia_noise.vn_1k_nv, .noise estimate, schematic) | at most 100 nV/rtHz | 51.1 nV/rtHz | ff_hot |
 | wake_time (wake.t_wake_us) | at most 20 us | 15.0 us | every corner |
-| wake_settle (wake.settle_err_pct, csel 0) | at most 0.2% FS | 0.0068% | ff_hot |
-| pd_current (pd.i_avdd_na) | at most 100 nA | 15.8 nA | ff_hot |
-| active_current (channel.i_avdd_ua) | at most 160 uA | 78.4 uA | tt, csel 3 |
-| debias (channel.debias_mv) | at most 3 mV (stretch) | 0.99 mV | ff_hot, csel 3 |
-| gain_tt (channel.gain) | 0.97 to 1.03 | 0.9922 to 0.9924 | tt, csel 0 to 3 |
-| gain_corners (channel.gain) | 0.85 to 1.15 | 0.903 to 1.101 | ss_cold / ff_hot |
+| wake_settle (wake.settle_err_pct, csel 0) | at most 0.2% FS | 0.0070% | ff_hot |
+| pd_current (pd.i_avdd_na) | at most 100 nA | 15.5 nA | ff_hot |
+| active_current (channel.i_avdd_ua) | at most 160 uA | 68.3 uA | tt, csel 3 |
+| debias (channel.debias_mv) | at most 3 mV (stretch) | 1.39 mV | ff_hot, csel 3 |
+| gain_tt (channel.gain) | 0.97 to 1.03 | 0.978 to 0.983 | tt, csel 0 / csel 3 |
+| gain_corners (channel.gain) | 0.85 to 1.15 | 0.891 to 1.089 | ss_cold csel 0 / ff_hot csel 3 |
 | sh_pm (sh_loop.pm_deg) | at least 55 deg | 69.3 deg | ff_hot |
-| startup (startup.t_bias_us) | at most 20 us | 2.74 us | ff_hot |
+| startup (startup.t_bias_us) | at most 20 us | 2.53 us | ff_hot |
 | model_agree, seq_* | | not built | signoff/pending |
 
-The gain at the slow and fast corners follows cap_cmim, which moves by about 10% there. The ramp
-and its residual from the least-squares line at tt are in doc/ramp.png. The active current is
-78.4 uA: CTIA 30, hold amplifier 41, bias 6 and the 1 uA input. ctia_noise is an estimate from
-.noise, since ngspice has no periodic noise analysis and its devices are silent in transient.
+The gain at the slow and fast corners follows cap_cmim, which moves by about 10% there. At tt the
+gain of 0.978 at csel 0 is set by the extracted strays across the 0.25 pF capacitor (the unit's
+own fringe of 2.8 fF and 0.8 fF of wiring). The active current is 68.3 uA: CTIA 20, hold
+amplifier 41, bias 6 and the 1 uA input. The ramp and its residual from the least-squares line at
+tt are in doc/ramp.png, from the same run. ctia_noise is an estimate from .noise, since ngspice
+has no periodic noise analysis and its devices are silent in transient.
+
+The drawn CTIA core measures 176.4 x 136.0 um (23,992 um2) and is shown in
+doc/ctia_core_layout.png. In the same CI run, signoff/ctia_core.toml ended SIGNOFF PASS: no DRC
+error in the kit's deck (density and antenna rules are not run for this block), an LVS match,
+833 fF of extracted wiring, the loop's phase margin on the extracted core at least 79.5 deg, and
+its planted layout fault caught. The crossings of the corner ranges and the channel's mismatch
+run are recorded in doc/crossings.md; one project row of the supply detector is missed there and
+stands in signoff/pending.
 
 ## 3. Use
 

@@ -1,18 +1,30 @@
 # dhow-ramp: design review findings and their state
 
-The plan was reviewed before any circuit existed (findings R1 to R9). The table gives, for each
-finding, the run or test that shows it and its state on the current schematics. Figures name
-their run; every one is a schematic simulation (nothing is drawn yet). Runs marked `signoff sim`
-used `signoff sim signoff/dhow_ramp.toml BENCH --samples 0` at the corners named.
+The plan was reviewed before any circuit existed (findings R1 to R9), and the first channel was
+reviewed on its schematics (findings L1 to L4). The tables give, for each finding, the run or test
+that shows it and its state on the current design. Unless a row says otherwise, the figures come
+from the CI run of commit ef3ba3b (`bash .ci/run` in a fresh clone), in which the CTIA core is
+simulated from its extracted layout and the other blocks from their schematics.
+
+## 1. Review of the plan
 
 | finding | shown by | state |
 |---|---|---|
-| R1 integrator lag at 0.25 pF | channel inl at csel 0, every corner; ctia_loop prints the csel 0 closed-loop time constant (tau_int_ns); channel steps at most 2 ns for 200 ns after release | tau_int 16.7 / 14.1 / 19.3 ns at tt / ss_cold / ff_hot (ctia_loop, signoff sim), budget 20 ns. channel inl at csel 0 is 0.04 / 0.13 / 0.18% at tt / ss_cold / ff_hot |
-| R2 read switches overlap | channel prints overlap_ns, the longest time two switches that must never conduct together (az/out_r, az/out_e, out_r/out_e, in_r/out_r, in_e/out_e) are on at once; gain_tt | overlap_ns 0 in all 12 channel runs (four settings, three corners, signoff sim); gain_tt 0.9922 to 0.9924 |
-| R3 top plate below ground | channel prints top_min_v and top_max_v (the hold capacitors' top plates over the whole run) | top plates between 0.66 and 2.04 V over the conversion in all 12 channel runs (signoff sim); the nearest rail margin is 0.66 V (ff_hot, against vss) |
-| R4 loop and noise benches without an operating point | ctia_loop and sh_loop print op_err_LOOP_mv and their post gives no pm_deg if any is above 10 mV; ctia_noise holds out on g through a bench inductor, so it sits at the reset point by construction, and prints g_op_v | op_err at most 2e-7 mV (ctia_loop) and 1.4 mV (sh_loop, ff_hot), every corner (signoff sim) |
-| R5 noise of the bias line | ctia_noise runs ctia_amp with bias_gen fed from the bench's 1 uA mirror, every corner | vn_1k_nv 47.8 / 42.1 / 52.4 at tt / ss_cold / ff_hot (signoff sim), limit 100 |
-| R6 switch resistance and the integrating loop | ctia_loop: reset loop and integrating loop at the row's setting, vdet 0.8 and 1.4 V, every corner; inl at csel 0, ff_hot | worst pm_deg 76.8 (ss_cold, csel 3) over 12 runs (signoff sim). R_rst + R_drst 3.0 kOhm and R_sel 1.2 kOhm at ss_cold, from the switch sizes in spice/ctia_net.spice. Release charge: release residual at csel 0 within 0.19% FS at every corner after the dummies were retimed (channel, signoff sim); channel inl at csel 0, ff_hot 0.18% |
-| R7 dvdd absent | pd runs with dvdd absent while avdd rises, then dvdd rising late, then both present; i_avdd_na is the worst of the three | i_avdd_na 15.8 at ff_hot, the worst of the three stretches (pd, signoff sim), limit 100 |
-| R8 power-down still draws the bias current | pd feeds ibias from a kit PMOS mirror on the counted supply; wake_settle | the mirror output is on the counted supply in pd (15.8 nA in all); wake_settle, see README |
-| R9 no headroom at the bottom at ss_cold | channel prints out_min_v and inl at ss_cold | out_min_v 1.174 V at ss_cold, the ramp end at 1.176 V, with inl 0.13 to 0.21% at ss_cold (channel, signoff sim) |
+| R1 integrator lag at 0.25 pF | channel inl at csel 0, every corner; ctia_loop prints the csel 0 closed-loop time constant (tau_int_ns); channel steps at most 2 ns for 200 ns after release | tau_int 17.4 / 21.0 / 24.7 ns (ss_cold / tt / ff_hot), within the 30 ns of the amended budget. channel inl at csel 0 is 0.24 / 0.08 / 0.24% |
+| R2 read switches overlap | channel prints overlap_ns, the longest time two switches that must never conduct together (az/out_r, az/out_e, out_r/out_e, in_r/out_r, in_e/out_e) are on at once; gain_tt | overlap_ns 0 in all 12 channel runs; gain_tt 0.978 to 0.983 |
+| R3 top plate below ground | channel prints top_min_v and top_max_v (the hold capacitors' top plates over the whole run) | top plates between 0.64 and 2.04 V in all 12 channel runs; the nearest rail margin is 0.64 V (ff_hot, against vss) |
+| R4 loop and noise benches without an operating point | ctia_loop and sh_loop print op_err_LOOP_mv and their post gives no pm_deg if any is above 10 mV; ctia_noise holds out on g through a bench inductor and prints g_op_v | op_err at most 1.2e-6 mV (ctia_loop, extracted core) and 1.4 mV (sh_loop, ff_hot) |
+| R5 noise of the bias line | ctia_noise runs ctia_amp with bias_gen fed from the bench's 1 uA mirror, every corner | vn_1k_nv 40.8 / 46.5 / 51.1 (ss_cold / tt / ff_hot), limit 100, schematic .noise estimate |
+| R6 switch resistance and the integrating loop | ctia_loop: reset loop and integrating loop at the row's setting, vdet 0.8 and 1.4 V, every corner; inl at csel 0, ff_hot | worst pm_deg 79.5 (ss_cold, csel 2) over 12 runs on the extracted core. R_rst + R_drst 3.0 kOhm and R_sel 1.2 kOhm at ss_cold, from the switch sizes in spice/ctia_net.spice. channel inl at csel 0, ff_hot 0.24% |
+| R7 dvdd absent | pd runs with dvdd absent while avdd rises, then dvdd rising late, then both present; i_avdd_na is the worst of the three | i_avdd_na 15.5 nA at ff_hot, limit 100. At the crossings 1.2 to 15.7 nA (doc/crossings.md); see the follow gap below |
+| R8 power-down still draws the bias current | pd feeds ibias from a kit PMOS mirror on the counted supply; wake_settle | the mirror output is on the counted supply in pd (15.5 nA in all); wake_settle 0.0070% worst |
+| R9 no headroom at the bottom at ss_cold | channel prints out_min_v and inl at ss_cold; the crossings run | out_min_v 1.20 V at ss_cold and 0.97 V at the ss_bcs crossing, with inl at most 0.28% (doc/crossings.md, section 6) |
+
+## 2. Review of the first channel
+
+| finding | what was done | shown by | state |
+|---|---|---|---|
+| L1 the CTIA draws 30 uA where the specification budgets 20 | load and its cascode scaled to 20x the bias replica (spice/ctia_amp.spice); M1 unchanged, gm 0.50 / 0.42 / 0.36 mS (ss_cold / tt / ff_hot, .op of the ctia_noise bench). The release dummies were then retrimmed on the extracted core (L3) | active_current; ctia_pm, ctia_noise and inl at every corner | active_current 68.3 uA at tt; ctia_pm 79.5 deg worst; ctia_noise 51.1 nV/rtHz worst; inl 0.24% worst |
+| L2 transient benches start from ngspice's transient fallback | every source that feeds the circuit is 0 V or 0 A at t = 0 (the detector bias, the 1 uA reference, the photocurrent and the csel levels ramp with the supplies), so all nodes at 0 V is the operating point, and channel, ratio, wake, pd and startup start from it with tran uic; the core supply comes up in the first 100 ns, before avdd (benches/rig.inc) | signoff's notes on those benches | no fallback note in the CI run. A separate finding of this work: dvdd_ok releases safe 64 to 191 mV of dvdd before a shifter can switch, so the pd, rst and drst shifters now take their command inverted and are read at yb, holding their safe level through the gap (doc/crossings.md, section 4; the gap itself stands in signoff/pending) |
+| L3 nonlinearity is set by the release instant, which extraction moves | the core drawn with each switch beside its dummy, fb and g kept apart (0.8 fF from the fb side to the g side after a vss shield over the reset switches); the g-side dummy retrimmed to 2.145u and the fb-side dummy to 1.1u on the extracted core (doc/design-notes.md, section 2) | inl at csel 0 to 3, every corner, extracted core | inl 0.08 to 0.24% over the 12 channel runs; 0.12 to 0.28% at the four crossings |
+| L4 dark pedestal from leakage into din at the hot corner | none needed for a row; din's diffusion kept small in the drawing | the mismatch run's pedestal at csel 0 (doc/crossings.md, section 5, schematic, before the retrim) | pedestal -0.022 to +0.034% FS over 20 samples at tt. The pedestal by corner and setting is for the datasheet, which is not built yet |
