@@ -22,6 +22,7 @@ Figures are from schematic simulations at the corner named.
 | Release step of -0.72% FS (tt) and -0.87% (ff_hot) at csel 0 in the channel; out settles 9.8 mV above its reset level | the dummies had been trimmed with 1 ns bench edges; with the shifters' 0.2 to 0.3 ns edges g takes less of the reset switch's charge, so the 0.55 g-side dummy removed 1.8 fC too much | g-side dummy retrimmed in the channel to 0.49 of the switch; -0.13% to +0.19% over the corners |
 | 0.7 fC left on din at release | the drst NMOS dummy hung on drstb, which the driver switches a gate delay before drst, so it drew its charge from vdet through the still-closed switch | the dummy has its own inverter from drst |
 | 7 mV dip on out at the release instant at csel 3 (-0.60% at the first fit point) | the fb-side dummy on rst turned on 0.15 ns after the switch had put its charge on out | fb-side dummy driven by its own inverter from rstb and retrimmed to 1.6u; -0.18% |
+| The CTIA drew 30 uA against the specification's 20 | the load had been sized for loop speed at csel 0 | load and cascode at 20x the bias replica; on the extracted core tau_int at csel 0 is 24.7 ns at ff_hot, within 30 ns, and inl 0.24% worst (CI run of ef3ba3b) |
 | Loop bench phase of 150 deg at 1 Hz | a 1 TH hold inductor still couples into g as much as Cf does at 1 Hz | 1e15 H bench inductor |
 | Phase-margin post rejected every integrating loop | the detector's 1 GOhm shunt puts a zero at DC, so the phase is +89 deg at 1 Hz | the margin is judged from the frequency where the loop gain peaks |
 | On the extracted core with the strays across Cf cut, the channel (`signoff sim` channel, csel 0) read -0.39% FS at the release instant (ss_cold) and +0.31% 1 ns later (ff_hot), with the g-side dummy at 1.95u and the fb-side one at 1.6u | the fb strips now reach their trunk beside the fb-side dummies' gate lines (fb-rstb 0.68 fF, fb-rstf 0.53 fF, from 0.11 and 0.07); the g-side dummy moves the whole start of the ramp at every corner the same way, 0.7 / 1.2 / 1.7% FS per um (ss_cold / tt / ff_hot), so alone it balances at 0.37% (1.915u) | fb-side dummy 1.1u, which lifts the release instant by 0.29 / 0.41 / 0.55% and the ramp 1 ns later by 0.12 / 0.18 / 0.27%, then the g-side dummy 2.145u from both sensitivities: worst over the first 50 ns -0.24 / -0.08 / +0.24%, and -0.15% at csel 3, tt |
