@@ -28,3 +28,13 @@ simulated from its extracted layout and the other blocks from their schematics.
 | L2 transient benches start from ngspice's transient fallback | every source that feeds the circuit is 0 V or 0 A at t = 0 (the detector bias, the 1 uA reference, the photocurrent and the csel levels ramp with the supplies), so all nodes at 0 V is the operating point, and channel, ratio, wake, pd and startup start from it with tran uic; the core supply comes up in the first 100 ns, before avdd (benches/rig.inc) | signoff's notes on those benches | no fallback note in the CI run. A separate finding of this work: dvdd_ok releases safe 64 to 191 mV of dvdd before a shifter can switch, so the pd, rst and drst shifters now take their command inverted and are read at yb, holding their safe level through the gap (doc/crossings.md, section 4; the gap itself stands in signoff/pending) |
 | L3 nonlinearity is set by the release instant, which extraction moves | the core drawn with each switch beside its dummy, fb and g kept apart (0.8 fF from the fb side to the g side after a vss shield over the reset switches); the g-side dummy retrimmed to 2.145u and the fb-side dummy to 1.1u on the extracted core (doc/design-notes.md, section 2) | inl at csel 0 to 3, every corner, extracted core | inl 0.08 to 0.24% over the 12 channel runs; 0.12 to 0.28% at the four crossings |
 | L4 dark pedestal from leakage into din at the hot corner | none needed for a row; din's diffusion kept small in the drawing | the mismatch run's pedestal at csel 0 (doc/crossings.md, section 5, schematic, before the retrim) | pedestal -0.022 to +0.034% FS over 20 samples at tt. The pedestal by corner and setting is for the datasheet, which is not built yet |
+
+## 3. Repairs made with the first channel's review
+
+Two repairs came with the review of the first channel besides its findings, as the following
+table shows.
+
+| repair | what was done | shown by |
+|---|---|---|
+| each of the README's two commands sets itself up on a fresh machine | the Makefile makes build/venv (NumPy, matplotlib) for `make sim`, `make test` and the bench posts, and puts it first on PATH; .ci/run checks the tools and calls `make test` alone | the CI run of ef3ba3b in a fresh clone with an empty HOME; `make sim` in a fresh clone with an empty HOME |
+| netlists say what the circuit is now | the history in netlist comments (earlier dummy trims, earlier kicks and crowbar currents) moved to doc/design-notes.md, and every node-range comment uses the order ss_cold / tt / ff_hot | spice/ as committed |
