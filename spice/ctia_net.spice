@@ -66,9 +66,9 @@ Xgfb3   cfb3 sel3b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p ad=0.19p ps
 Xrst_n   fb   rst  g    vss  sg13_hv_nmos w=1u   l=0.45u ng=1 as=0.38p  ad=0.38p  ps=2.76u pd=2.76u
 Xrst_p   fb   rstb g    avdd sg13_hv_pmos w=4u   l=0.45u ng=1 as=1.52p  ad=1.52p  ps=8.76u pd=8.76u $ small: release charge
 Xrstd_n  g    rstb g    vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p  ad=0.19p  ps=1.76u pd=1.76u $ half-size dummy
-Xrstd_p  g    rst  g    avdd sg13_hv_pmos w=2.145u l=0.45u ng=1 as=0.8151p ad=0.8151p ps=5.05u pd=5.05u $ trimmed in the channel
+Xrstd_p  g    rst  g    avdd sg13_hv_pmos w=2.145u l=0.45u ng=1 as=0.8151p ad=0.8151p ps=5.05u pd=5.05u $ trimmed in the channel, extracted core
 Xrstf_n  fb   rstb fb   vss  sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.19p  ad=0.19p  ps=1.76u pd=1.76u $ half-size dummy
-Xrstf_p  fb   rstf fb   avdd sg13_hv_pmos w=1.1u l=0.45u ng=1 as=0.418p ad=0.418p ps=2.96u pd=2.96u $ trimmed in the channel
+Xrstf_p  fb   rstf fb   avdd sg13_hv_pmos w=1.1u l=0.45u ng=1 as=0.418p ad=0.418p ps=2.96u pd=2.96u $ trimmed in the channel, extracted core
 Xrsti_p  rstf rstb avdd avdd sg13_hv_pmos w=2u   l=0.45u ng=1 as=0.76p  ad=0.76p  ps=4.76u pd=4.76u $ fast fall: with the switch
 Xrsti_n  rstf rstb vss  vss  sg13_hv_nmos w=2u   l=0.45u ng=1 as=0.76p  ad=0.76p  ps=4.76u pd=4.76u
 
