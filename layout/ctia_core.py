@@ -280,20 +280,14 @@ for j in range(2):
     g_cols.append(xj + 1.3)
     din_cols.append(xj + 2.5)
 y_cdec_top = YD + 2 * CDEC_UNIT + 3.4
-# g: both columns to the amplifier's g line; column 0 on down to the g trunk
-vline("M4", g_cols[0], up.y["g"] - 0.15, y_cdec_top - 5, w=0.8)
-vline("M4", g_cols[1], YD - 1.5, y_cdec_top - 5, w=0.8)
-up.tap("g", g_cols[0], 0, from_layer=4)
-for x in g_cols:
-    via("Via3", x, Y_GLINE)
-hline("M3", Y_GLINE, g_cols[0] - 0.3, g_cols[1] + 0.3)
-# din: both columns to a join line, column 0 on down to the din trunk
-vline("M4", din_cols[0], up.y["din"] - 0.15, y_cdec_top - 5, w=0.8)
-vline("M4", din_cols[1], Y_DLINE - 0.15, y_cdec_top - 5, w=0.8)
-up.tap("din", din_cols[0], 0, from_layer=4)
-for x in din_cols:
-    via("Via3", x, Y_DLINE)
-hline("M3", Y_DLINE, din_cols[0] - 0.3, din_cols[1] + 0.3)
+# g and din: both columns to a join line, column 0 on down to the net's trunk
+for net, cols, y_join, y_low in (("g", g_cols, Y_GLINE, YD - 1.5), ("din", din_cols, Y_DLINE, Y_DLINE - 0.15)):
+    vline("M4", cols[0], up.y[net] - 0.15, y_cdec_top - 5, w=0.8)
+    vline("M4", cols[1], y_low, y_cdec_top - 5, w=0.8)
+    up.tap(net, cols[0], 0, from_layer=4)
+    for x in cols:
+        via("Via3", x, y_join)
+    hline("M3", y_join, cols[0] - 0.3, cols[1] + 0.3)
 
 # ==========================================================================================
 # Switch row: every switch beside its dummy, all in one orientation, gates down
