@@ -1,0 +1,136 @@
+# ------------------------------------------------------------------------------------------
+# model_params.py : real-number model parameters from block waveforms
+# ------------------------------------------------------------------------------------------
+"""Reads the parameters of model/dhow_ramp_rnm.sv from the two block runs of the model bench,
+benches/model_ctia.sp and benches/model_sh.sp. Every instant is found in the waveform itself
+(control edges and current steps), never taken from the deck's numbers."""
+
+import math
+
+import numpy as np
+
+from . import ramp
+from .wavefile import MeasureError, read_table
+
+CTIA_COLUMNS = ["time", "v(out)", "v(pd)", "v(rst)", "i(vmeas)"]
+SH_COLUMNS = ["time", "v(vout_a)", "v(vout_b)", "v(pd)", "v(az)", "v(top_r)", "v(top_e)"]
+SETTLE = 300e-9         # s, left out of each fit window after its step
+GUARD = 20e-9           # s, left out before the next step
+DARK_FIT = 1.5e-6       # s, the dark window's end that is fitted, past the release's tail
+READ_AT = 1.0e-6        # s, top_x on to the rising edge of held (10 clocks)
+WAKE_BAND = 0.01        # share of the wake step that counts as settled
+FLOOR_SLOPE = 0.1       # floor reached: slope under this share of the overdrive slope
+
+
+def _mean(time, signal, start, stop):
+    _, values = ramp.uniform(time, signal, start, stop)
+    return float(np.mean(values))
+
+
+def _line(time, signal, start, stop):
+    slope, intercept, _ = ramp.line_fit(time, signal, start, stop)
+    return slope, lambda instant: intercept + slope * (instant - start)
+
+
+def ctia(path):
+    """CTIA parameters: V_PD, V_RESET, TAU_WAKE, STEP, I_LEAK, CF, TAU, V_LOW (SI units)."""
+    table = read_table(path, CTIA_COLUMNS, minimum_rows=100)
+    time, out = table["time"], table["v(out)"]
+    current = np.abs(table["i(vmeas)"])
+    supply = float(np.max(table["v(rst)"]))
+    if supply < 2.5:
+        raise MeasureError(f"reset gate reaches only {supply:.3g} V")
+
+    wake = ramp.first_crossing(time, table["v(pd)"], supply / 2, -1, what="pd release")
+    release = ramp.first_crossing(time, table["v(rst)"], 0.1 * supply, -1, wake, "reset release")
+    late = time > release + SETTLE
+    full = float(np.max(current[late]))
+    if full <= 0.0:
+        raise MeasureError("no photocurrent after release")
+    start = ramp.first_crossing(time, current, full / 20, +1, release + SETTLE, "full-scale current step")
+    level = _mean(time, current, start + SETTLE, start + 2 * SETTLE)
+    overdrive = ramp.first_crossing(time, current, 3 * level, +1, start, "overdrive current step")
+
+    v_pd = ramp.value_at(time, out, wake - 50e-9)
+    v_reset = _mean(time, out, release - 500e-9, release - 50e-9)
+    step = v_reset - v_pd
+    if abs(step) < 0.1:
+        raise MeasureError(f"the output moves only {step:.3g} V from power-down to reset")
+    band = WAKE_BAND * abs(step)
+    waking = (time > wake) & (time < release)
+    outside = time[waking][np.abs(out[waking] - v_reset) > band]
+    if outside.size == 0:
+        raise MeasureError("no wake-up transient after pd release")
+    tau_wake = (float(outside[-1]) - wake) / math.log(1.0 / WAKE_BAND)
+
+    dark_slope, dark = _line(time, out, max(release + SETTLE, start - DARK_FIT), start - GUARD)
+    ramp_slope, lit = _line(time, out, start + SETTLE, overdrive - GUARD)
+    level = _mean(time, current, start + SETTLE, overdrive - GUARD)
+    fall = dark_slope - ramp_slope
+    if fall <= 0.0:
+        raise MeasureError(f"the output does not fall faster with the current ({ramp_slope:.3g} V/s)")
+    capacitance = level / fall
+
+    tail = time >= overdrive
+    overdrive_level = _mean(time, current, overdrive + SETTLE, time[-1])
+    final_slope, _ = _line(time, out, time[-1] - SETTLE, time[-1])
+    if abs(final_slope) > FLOOR_SLOPE * fall * overdrive_level / level:
+        raise MeasureError(f"the output has not reached its floor at the end ({final_slope:.3g} V/s)")
+
+    return {
+        "V_PD": v_pd,
+        "V_RESET": v_reset,
+        "TAU_WAKE": tau_wake,
+        "STEP": dark(release) - v_reset,
+        "I_LEAK": -dark_slope * capacitance,
+        "CF": capacitance,
+        "TAU": (lit(start) - dark(start)) / fall,
+        "V_LOW": float(np.min(out[tail])),
+    }
+
+
+def sh(path, levels):
+    """S/H parameters: GAIN_R, OFFS_R, GAIN_E, OFFS_E, V_IDLE, TAU_READ, V_OFF (SI units).
+
+    levels maps v1a, v2a, v1b, v2b to the two copies' reset and end levels (V)."""
+    table = read_table(path, SH_COLUMNS, minimum_rows=100)
+    time = table["time"]
+    supply = float(np.max(table["v(pd)"]))
+    if supply < 2.5:
+        raise MeasureError(f"pd reaches only {supply:.3g} V")
+
+    wake = ramp.first_crossing(time, table["v(pd)"], supply / 2, -1, what="pd release")
+    reset_sample = ramp.first_crossing(time, table["v(top_r)"], supply / 2, -1, wake, "reset sample")
+    end_sample = ramp.first_crossing(time, table["v(top_e)"], supply / 2, -1, reset_sample, "end sample")
+    idle_end = ramp.first_crossing(time, table["v(az)"], supply / 2, -1, end_sample, "az off")
+    reset_flip = ramp.first_crossing(time, table["v(top_r)"], supply / 2, +1, idle_end, "reset read")
+    end_flip = ramp.first_crossing(time, table["v(top_e)"], supply / 2, +1, reset_flip, "end read")
+
+    reads = {}
+    for copy in ("a", "b"):
+        vout = table[f"v(vout_{copy})"]
+        reads[copy] = (ramp.value_at(time, vout, reset_flip + READ_AT),
+                       ramp.value_at(time, vout, end_flip + READ_AT))
+    spans = (levels["v1a"] - levels["v1b"], levels["v2a"] - levels["v2b"])
+    if min(abs(span) for span in spans) < 0.1:
+        raise MeasureError(f"the two copies' levels are too close ({spans[0]:.3g}, {spans[1]:.3g} V)")
+    gain_r = (reads["a"][0] - reads["b"][0]) / spans[0]
+    gain_e = (reads["a"][1] - reads["b"][1]) / spans[1]
+
+    vout = table["v(vout_a)"]
+    idle = ramp.value_at(time, vout, idle_end - 20e-9)
+    target = reads["a"][0]
+    if abs(target - idle) < 0.1:
+        raise MeasureError("copy a's reset read starts too near its idle level to time it")
+    direction = 1 if target > idle else -1
+    settle = ramp.first_crossing(time, vout, idle + (1 - math.exp(-1)) * (target - idle), direction,
+                                 reset_flip, "reset read settling")
+    return {
+        "GAIN_R": gain_r,
+        "OFFS_R": reads["a"][0] - gain_r * levels["v1a"],
+        "GAIN_E": gain_e,
+        "OFFS_E": reads["a"][1] - gain_e * levels["v2a"],
+        "V_IDLE": idle,
+        "TAU_READ": settle - reset_flip,
+        "V_OFF": ramp.value_at(time, vout, wake - 50e-9),
+    }
