@@ -44,6 +44,13 @@ $(LAYOUT_GDS): layout/ctia_core.py
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/ctia_core.py $@
 
+# Sequencer through the stock OpenROAD flow, its figures and the routed picture
+FLOW_GDS := build/flow/results/ihp-sg13g2/dhow_seq/base/6_final.gds
+.PHONY: flow
+flow:
+	bash flow/seq_flow.sh
+	$(PYTHON_EXE) flow/plot_routed.py $(FLOW_GDS) doc/seq_routed.png
+
 # Unit tests, then every sign-off configuration in full
 test: unit signoff
 
@@ -63,12 +70,17 @@ sim: venv rtl layout
 
 # Corner crossings and the mismatch run: long sweeps outside CI, their configurations in sweeps/
 SWEEP_JOBS ?= 3
-.PHONY: crossings mismatch
+.PHONY: crossings mismatch records
 crossings: venv rtl
 	$(SIGNOFF) run sweeps/crossings.toml --only spec -j $(SWEEP_JOBS) --out build/crossings
 
 mismatch: venv rtl
 	$(SIGNOFF) run sweeps/mismatch.toml --only spec -j $(SWEEP_JOBS) --out build/mismatch
+
+# Long records of the real-number model and the dark output; their plots go in doc/
+records: venv rtl layout
+	$(SIGNOFF) run sweeps/records.toml --only spec -j $(SWEEP_JOBS) --out build/records
+	$(PYTHON) meas/plot_records.py build/records/spec/records tt doc
 
 clean:
 	rm -rf build

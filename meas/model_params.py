@@ -19,6 +19,7 @@ GUARD = 20e-9           # s, left out before the next step
 DARK_FIT = 1.5e-6       # s, the dark window's end that is fitted, past the release's tail
 READ_AT = 1.0e-6        # s, top_x on to the rising edge of held (10 clocks)
 WAKE_BAND = 0.01        # share of the wake step that counts as settled
+BEND = 0.01 * ramp.FULL_SCALE   # V, departure that marks the bend into the floor
 FLOOR_SLOPE = 0.1       # floor reached: slope under this share of the overdrive slope
 
 
@@ -32,8 +33,23 @@ def _line(time, signal, start, stop):
     return slope, lambda instant: intercept + slope * (instant - start)
 
 
+def softplus_width(height, departure):
+    """Width w of w ln(1 + exp(x / w)) that stands departure above x at x = height > 0."""
+    low, high = 1e-6, 10.0
+    for _ in range(200):
+        width = math.sqrt(low * high)
+        if width * math.log1p(math.exp(-height / width)) > departure:
+            high = width
+        else:
+            low = width
+    return math.sqrt(low * high)
+
+
 def ctia(path):
-    """CTIA parameters: V_PD, V_RESET, TAU_WAKE, STEP, I_LEAK, CF, TAU, V_LOW (SI units)."""
+    """CTIA parameters: V_PD, V_RESET, TAU_WAKE, STEP, I_LEAK, CF, TAU, V_LOW, V_SOFT (SI units).
+
+    The output's bend into its floor is taken as a softplus whose width V_SOFT puts the first
+    1% FS departure from the overdrive ramp's straight start where the transistors have it."""
     table = read_table(path, CTIA_COLUMNS, minimum_rows=100)
     time, out = table["time"], table["v(out)"]
     current = np.abs(table["i(vmeas)"])
@@ -77,6 +93,17 @@ def ctia(path):
     if abs(final_slope) > FLOOR_SLOPE * fall * overdrive_level / level:
         raise MeasureError(f"the output has not reached its floor at the end ({final_slope:.3g} V/s)")
 
+    v_low = float(np.min(out[tail]))
+    _, early = _line(time, out, overdrive + SETTLE, overdrive + 2 * SETTLE)
+    bending = (time > overdrive + 2 * SETTLE) & (out - early(time) > BEND)
+    if not np.any(bending):
+        raise MeasureError("the overdrive ramp never bends into the floor")
+    knee = float(time[bending][0])
+    height = early(knee) - v_low
+    if height <= 0.0:
+        raise MeasureError("the overdrive ramp bends only below its floor")
+    v_soft = softplus_width(height, BEND)
+
     return {
         "V_PD": v_pd,
         "V_RESET": v_reset,
@@ -85,7 +112,8 @@ def ctia(path):
         "I_LEAK": -dark_slope * capacitance,
         "CF": capacitance,
         "TAU": (lit(start) - dark(start)) / fall,
-        "V_LOW": float(np.min(out[tail])),
+        "V_LOW": v_low,
+        "V_SOFT": v_soft,
     }
 
 

@@ -5,14 +5,16 @@
 
 // Parameters and the block simulation that gives each (meas/model_bench.py,
 // benches/model_ctia.sp on ctia_core with bias_gen, benches/model_sh.sp on sh
-// with bias_gen). Defaults are the typical corner's, from the run named in
-// doc/datasheet.md; csel n uses the entries ending in n.
+// with bias_gen). Defaults are the typical corner's, from the model bench's runs at tt
+// of commit ffa7ba9 (V_SOFT read from the csel 0 run's waveform, I_LEAK and V_LOW from the
+// csel 0 run); csel n uses the entries ending in n.
 //
 //   name       unit  block run    meaning
 //   V_PD       V     ctia         CTIA output in power-down
 //   V_RESET    V     ctia         CTIA output in reset, settled (its trip point)
 //   TAU_WAKE   s     ctia         settling of the reset level after pd release
-//   V_LOW      V     ctia         lowest CTIA output (load leaves saturation)
+//   V_LOW      V     ctia         lowest CTIA output, where the loop lets go
+//   V_SOFT     V     ctia         width of the output's bend into V_LOW
 //   I_LEAK     A     ctia         leakage into din, integrated with the input
 //   CFn        F     ctia         feedback capacitance at csel n, as integrated
 //   STEPn      V     ctia         output step at reset release, csel n
@@ -26,29 +28,30 @@
 //   V_OFF      V     sh           vout in power-down (output parked)
 
 module dhow_ramp_rnm #(
-  parameter real V_PD     = 3.30,
-  parameter real V_RESET  = 2.47,
-  parameter real TAU_WAKE = 0.50e-6,
-  parameter real V_LOW    = 0.30,
-  parameter real I_LEAK   = 0.0,
-  parameter real CF0      = 0.25e-12,
-  parameter real CF1      = 0.50e-12,
-  parameter real CF2      = 1.00e-12,
-  parameter real CF3      = 2.00e-12,
-  parameter real STEP0    = 0.0,
-  parameter real STEP1    = 0.0,
-  parameter real STEP2    = 0.0,
+  parameter real V_PD     = 1.106,
+  parameter real V_RESET  = 2.711,
+  parameter real TAU_WAKE = 0.595e-6,
+  parameter real V_LOW    = 0.021,
+  parameter real V_SOFT   = 0.157,
+  parameter real I_LEAK   = 2.2e-12,
+  parameter real CF0      = 0.2557e-12,
+  parameter real CF1      = 0.5091e-12,
+  parameter real CF2      = 1.019e-12,
+  parameter real CF3      = 2.036e-12,
+  parameter real STEP0    = -4.77e-3,
+  parameter real STEP1    = -1.87e-3,
+  parameter real STEP2    = -0.53e-3,
   parameter real STEP3    = 0.0,
-  parameter real TAU0     = 21e-9,
-  parameter real TAU1     = 15e-9,
-  parameter real TAU2     = 12e-9,
-  parameter real TAU3     = 10e-9,
-  parameter real GAIN_R   = 1.0,
-  parameter real OFFS_R   = 0.0,
-  parameter real GAIN_E   = 1.0,
-  parameter real OFFS_E   = 0.0,
-  parameter real V_IDLE   = 1.65,
-  parameter real TAU_READ = 50e-9,
+  parameter real TAU0     = 7.0e-9,
+  parameter real TAU1     = 5.6e-9,
+  parameter real TAU2     = 6.1e-9,
+  parameter real TAU3     = 8.4e-9,
+  parameter real GAIN_R   = 1.0000,
+  parameter real OFFS_R   = 6.39e-3,
+  parameter real GAIN_E   = 0.9999,
+  parameter real OFFS_E   = 6.60e-3,
+  parameter real V_IDLE   = 1.649,
+  parameter real TAU_READ = 82e-9,
   parameter real V_OFF    = 0.0,
   parameter real AVDD_MIN = 2.9,     // V, analog supply range's floor less 0.1 V
   parameter real DVDD_MIN = 0.6,     // V, dvdd_ok's trip
@@ -112,9 +115,10 @@ module dhow_ramp_rnm #(
   // In reset the output sits at the amplifier's trip point, reached with
   // TAU_WAKE after power-down. At release it steps by STEPn, then follows
   //   v_ideal = v_start - (q_in + q_leak) / CFn
-  // through the loop's first-order lag TAUn, clamped at V_LOW.
+  //   v_limit = V_LOW + V_SOFT ln(1 + exp((v_ideal - V_LOW) / V_SOFT))
+  // through the loop's first-order lag TAUn.
   logic resetting, sw_r, sw_e, top_r_on, top_e_on;
-  real  v_trip, v_start, v_ideal, q;
+  real  v_trip, v_start, v_ideal, v_limit, q;
   real  s_r, s_e;       // V, CTIA output held on Cs_r and Cs_e
   real  v_cs_r, v_cs_e; // V, bottom plates while tracking
 
@@ -137,7 +141,14 @@ module dhow_ramp_rnm #(
     vout    = V_OFF;
   end
 
-  always #(DT_NS) begin
+  // Power-down parks the state, and the loop waits for power to return, so long gaps between
+  // bursts cost no steps.
+  logic parked = 1'b0;
+
+  always begin
+    if (parked) @(posedge powered);
+    #(DT_NS);
+
     // bias lines
     if (powered) begin
       t_up = t_up + DT;
@@ -156,9 +167,10 @@ module dhow_ramp_rnm #(
     end else begin
       q       = q + (i_din + I_LEAK) * DT;
       v_ideal = v_start - q / cf;
-      v_ctia  = v_ideal + (v_ctia - v_ideal) * $exp(-DT / tau);
-      if (v_ctia < V_LOW) v_ctia = V_LOW;
-      if (v_ctia > avdd)  v_ctia = avdd;
+      v_limit = v_ideal - V_LOW > 30.0 * V_SOFT ? v_ideal
+                : V_LOW + V_SOFT * $ln(1.0 + $exp((v_ideal - V_LOW) / V_SOFT));
+      v_ctia  = v_limit + (v_ctia - v_limit) * $exp(-DT / tau);
+      if (v_ctia > avdd) v_ctia = avdd;
     end
 
     // sampling capacitors track while both of their switches are on
@@ -174,6 +186,8 @@ module dhow_ramp_rnm #(
       vout = vout + (GAIN_R * s_r + OFFS_R - vout) * (1.0 - $exp(-DT / TAU_READ));
     else if (out_e === 1'b1 && top_e_on && out_r !== 1'b1)
       vout = vout + (GAIN_E * s_e + OFFS_E - vout) * (1.0 - $exp(-DT / TAU_READ));
+
+    parked = !powered;
   end
 
 endmodule

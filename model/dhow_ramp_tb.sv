@@ -74,7 +74,13 @@ module dhow_ramp_tb;
     if (points < 2) $fatal(1, "%s: fewer than two points", path);
   end
 
-  // Current and en follow the points on a 1 ns grid
+  // Reads at the held edges and the charge between the sampling instants
+  real charge = 0.0, sampled = 0.0, reset_level = 0.0, reset_time = 0.0;
+  int  count = 0;
+  logic integrating = 1'b0;
+
+  // Current and en follow the points on a 1 ns grid while en is high; with en low the bench
+  // jumps to the next point, since nothing integrates in power-down.
   initial begin
     int k;
     #0;
@@ -87,16 +93,12 @@ module dhow_ramp_tb;
                 * ($realtime - point_t[k]) / (point_t[k + 1] - point_t[k]);
       else
         i_din = point_i[k];
-      #1;
+      if (integrating) charge = charge + i_din * 1e-9;
+      if (en || integrating) #1;
+      else if (k + 1 < points) #(point_t[k + 1] - $realtime);
+      else #1000;
     end
   end
-
-  // Reads at the held edges and the charge between the sampling instants
-  real charge = 0.0, sampled = 0.0, reset_level = 0.0, reset_time = 0.0;
-  int  count = 0;
-  logic integrating = 1'b0;
-
-  always #1 if (integrating) charge = charge + i_din * 1e-9;
 
   always @(negedge top_r) if (!pd) begin
     charge      = 0.0;

@@ -16,7 +16,7 @@ AVDD = 3.3
 
 
 def ctia_waveform(v_pd=1.1, v_reset=2.7, tau_wake=0.5e-6, step=-5e-3, leak=50e-12, cf=0.256e-12,
-                  current=30e-9, tau=20e-9, floor=0.05):
+                  current=30e-9, tau=20e-9, floor=0.05, soft=0.1):
     """The CTIA block run: pd release at 2 us, release at 10 us, full scale at 13 us, ten times
     full scale at 15 us, as benches/model_ctia.sp drives it."""
     time = np.arange(0, 18e-6, 2e-9)
@@ -33,7 +33,8 @@ def ctia_waveform(v_pd=1.1, v_reset=2.7, tau_wake=0.5e-6, step=-5e-3, leak=50e-1
     for index in np.nonzero(after)[0]:
         previous = lagged[index - 1] if after[index - 1] else v_reset + step
         lagged[index] = ideal[index] + (previous - ideal[index]) * math.exp(-2e-9 / tau)
-    out = np.where(after, np.maximum(lagged, floor), out)
+    bent = floor + soft * np.log1p(np.exp(np.minimum((lagged - floor) / soft, 50.0)))
+    out = np.where(after, np.where(lagged - floor > 50 * soft, lagged, bent), out)
     return {"time": time, "v(out)": out, "v(pd)": pd, "v(rst)": rst, "i(vmeas)": -drive}
 
 
@@ -79,6 +80,7 @@ class Ctia(unittest.TestCase):
         self.assertAlmostEqual(found["CF"], 0.256e-12, delta=0.001e-12)
         self.assertAlmostEqual(found["TAU"], 20e-9, delta=2e-9)
         self.assertAlmostEqual(found["V_LOW"], 0.05, delta=1e-3)
+        self.assertAlmostEqual(found["V_SOFT"], 0.1, delta=0.01)
 
     def test_signs_and_doubling(self):
         found = self.measure(step=+8e-3, leak=-40e-12, cf=0.512e-12, current=60e-9, tau=40e-9)
@@ -86,6 +88,9 @@ class Ctia(unittest.TestCase):
         self.assertAlmostEqual(found["I_LEAK"], -40e-12, delta=3e-12)
         self.assertAlmostEqual(found["CF"], 0.512e-12, delta=0.002e-12)
         self.assertAlmostEqual(found["TAU"], 40e-9, delta=3e-9)
+
+    def test_wider_bend(self):
+        self.assertAlmostEqual(self.measure(soft=0.2)["V_SOFT"], 0.2, delta=0.02)
 
     def test_no_photocurrent_fails(self):
         with self.assertRaises(MeasureError):
@@ -100,7 +105,7 @@ class Ctia(unittest.TestCase):
 
     def test_no_floor_fails(self):
         with self.assertRaises(MeasureError):
-            self.measure(floor=-100.0)
+            self.measure(floor=-100.0, soft=0.01)
 
 
 class SampleHold(unittest.TestCase):
