@@ -82,3 +82,24 @@ Figures from `signoff run signoff/ctia_core.toml` (kit DRC, Magic and netgen) an
 | fb-g 3.0 fF left, most of the rest of the stray | the reset switch's fb and g rose to their trunks as M2 0.63 um apart | its strips join its dummies' outer strips in M1 and rise from there, 2.6 um apart: fb-g 1.1 fF, stray across Cf0 4.5 fF (2.8 of it the unit's own fringe, which every unit has) |
 | Channel gain 0.971 at tt, csel 0 on the extracted core (0.992 on the schematic), 2.5 fF from the fb side to the g side besides the unit's fringe: fb-g 1.08, out-g 0.89, fb-din 0.33 fF | every fb strip rose across the g and din trunks (about 0.04 fF a crossing of M2 under M3); the reset dummies' fb and g taps rose side by side; out's M2 crossed M1's 30 gate fingers | fb has its own M3 trunk under the switches, inside their rings, and every fb strip goes down to it; out runs under the PMOS ring and up beside M1's right dummy: fb-g 0.33, out-g 0.18, fb-din 0.09 fF |
 | g-cft0 0.34 fF once fb went down | the fb taps had stood between the bank-0 cft0 taps and the reset dummies' g taps; without them cft0 and g rose 5.4 um apart with nothing between | a vss M2 shield over each reset switch, from the switch to the vss trunk: g-cft0 0.03 fF; 0.80 fF in all besides the unit's 2.78 fF fringe. On the extracted core (`signoff sim` channel and ratio): gain 0.978 at tt, csel 0; slope ratio 7.96 (tt), 7.93 (ff_hot) |
+
+## 8. Real-number model
+
+Figures from the model bench (`signoff sim signoff/dhow_ramp.toml model`, commits ffa7ba9 and
+542a78e, extracted CTIA core).
+
+| what failed | cause | fix |
+|---|---|---|
+| The first CTIA block run found the full-scale step at reset release | the release injects a 1 uA spike into din, above half of the overdrive current | instants searched from 300 ns after release |
+| I_LEAK read 13 pA at tt, csel 0 | a 0.7 us dark window caught the release's slow tail (4 to 8 uV per 100 ns, falling) | the dark window is 3 us long and its last 1.5 us are fitted: 2.2 pA |
+| The output never flattens in 3 us of ten times full scale | the CTIA output runs into ground along the load's triode region | floor reached when its slope is under a tenth of the overdrive slope |
+| A softplus matched at the point where the straight start meets the floor left 3.7 mV (0.3% FS) at 1.0 V | that match sets the bend's width to 0.24 V, far wider than the transistors' bend | the width is set where the transistors first depart 1% FS from the straight start: 0.157 V at tt |
+
+## 9. Sequencer flow
+
+Figures from `bash flow/seq_flow.sh` at commit 9386e8a.
+
+| what failed | cause | fix |
+|---|---|---|
+| ABC would have read a clock period of 0 ps | the platform finds the period by a text search for `set clk_period N` or a literal `-period N` | the SDC names its variable clk_period |
+| The flow's copy of the SDC after synthesis writes the derate as `set_timing_derate -early 0.95` and `-late 1.05` | ORFS rewrites the SDC | these still cover cells and nets; the timing sessions read flow/dhow_seq.sdc itself |
