@@ -15,7 +15,7 @@ dhow-ramp model parameters: CTIA core wake, release, dark drift, ramp and floor
 .param t_rel=10u
 .param t_on=13u
 .param t_big=15u
-.param t_stop=18u
+.param t_stop=19u
 .param edge=10n
 .param cf_nom={0.25p*pow(2, csel)}
 .param iph={1.2*cf_nom/10u}
