@@ -1,0 +1,356 @@
+// ------------------------------------------------------------
+// dhow_seq_tb.sv : self-checking bench of dhow_seq with the model
+// ------------------------------------------------------------
+`timescale 1ns/1ps
+
+// ------------------------------------------------------------
+// One sequencer from an unknown start, inputs in a given order
+// ------------------------------------------------------------
+module dhow_seq_start #(
+  parameter NAME = "start",
+  parameter real CLOCK_AT    = -1.0,   // ns, clock follows the source from here, X before
+  parameter real EN_LOW_AT   = -1.0,   // ns, negative for never
+  parameter real RST_LOW_AT  = -1.0,
+  parameter real RST_HIGH_AT = -1.0,
+  parameter real EN_HIGH_AT  = -1.0
+) (
+  input logic clk_src
+);
+
+  logic        clock_known = 1'b0;
+  logic        en = 1'bx, rst_n = 1'bx;
+  logic [11:0] outs;
+  wire         clk = clock_known ? clk_src : 1'bx;
+
+  initial if (CLOCK_AT >= 0.0)    #(CLOCK_AT)    clock_known = 1'b1;
+  initial if (EN_LOW_AT >= 0.0)   #(EN_LOW_AT)   en = 1'b0;
+  initial if (RST_LOW_AT >= 0.0)  #(RST_LOW_AT)  rst_n = 1'b0;
+  initial if (RST_HIGH_AT >= 0.0) #(RST_HIGH_AT) rst_n = 1'b1;
+  initial if (EN_HIGH_AT >= 0.0)  #(EN_HIGH_AT)  en = 1'b1;
+
+  dhow_seq sequencer (
+    .clk, .rst_n, .en,
+    .pd(outs[11]), .rst(outs[10]), .drst(outs[9]), .top_r(outs[8]), .in_r(outs[7]), .out_r(outs[6]),
+    .top_e(outs[5]), .in_e(outs[4]), .out_e(outs[3]), .az(outs[2]), .held(outs[1:0])
+  );
+
+  dhow_seq_check   #(.NAME(NAME)) check   (.clk, .rst_n, .en, .outs);
+  dhow_seq_x_count #(.NAME(NAME)) unknown (.clk, .rst_n, .en, .outs);
+
+endmodule
+
+// ------------------------------------------------------------
+// Bench
+// ------------------------------------------------------------
+module dhow_seq_tb;
+  import dhow_seq_bits::*;
+
+  localparam real AVDD       = 3.3;
+  localparam real DVDD       = 1.2;
+  localparam real VDET       = 1.0;
+  localparam real IBIAS      = 1e-6;
+  localparam real FULL_SCALE = 1.2;      // V
+  localparam real RAMP       = 10e-6;    // s, full-scale ramp
+  localparam int  WATCHDOG   = 30000;    // clock source edges; the stimulus takes 21618
+
+  int failures = 0;
+
+  task automatic fail(input string what);
+    failures++;
+    if (failures <= PRINT_LIMIT) $display("FAIL %0.4f us bench: %s", $realtime / 1000.0, what);
+  endtask
+
+  // ------------------------------------------------------------
+  // Clock, 10 MHz, gated; unknown until the bench defines it
+  // ------------------------------------------------------------
+  logic clk_src = 1'b0, clk_run = 1'b0, clk_known = 1'b0;
+  wire  clk = clk_known ? (clk_src & clk_run) : 1'bx;
+
+  initial begin
+    #1;
+    forever begin
+      clk_src = 1'b1;
+      #50 clk_src = 1'b0;
+      #50;
+    end
+  end
+
+  // ------------------------------------------------------------
+  // Sequencer, model and checkers
+  // ------------------------------------------------------------
+  logic        en = 1'bx, rst_n = 1'bx;
+  logic [1:0]  csel = 2'bxx;
+  logic        pd, rst, drst, top_r, in_r, out_r, top_e, in_e, out_e, az;
+  logic [1:0]  held;
+  wire  [11:0] outs = {pd, rst, drst, top_r, in_r, out_r, top_e, in_e, out_e, az, held};
+  real         i_din = 0.0, vout, v_ctia;
+
+  dhow_seq sequencer (
+    .clk, .rst_n, .en, .pd, .rst, .drst, .top_r, .in_r, .out_r, .top_e, .in_e, .out_e, .az, .held
+  );
+
+  dhow_ramp_rnm macro (
+    .avdd(AVDD), .dvdd(DVDD), .vdet(VDET), .ibias(IBIAS), .i_din, .csel0(csel[0]), .csel1(csel[1]),
+    .pd, .rst, .drst, .top_r, .in_r, .out_r, .top_e, .in_e, .out_e, .az, .vout, .v_ctia
+  );
+
+  dhow_seq_check   #(.NAME("main")) check   (.clk, .rst_n, .en, .outs);
+  dhow_seq_x_count #(.NAME("main")) unknown (.clk, .rst_n, .en, .outs);
+
+  function automatic real feedback(input logic [1:0] setting);
+    case (setting)
+      2'd0:    return macro.CF0;
+      2'd1:    return macro.CF1;
+      2'd2:    return macro.CF2;
+      default: return macro.CF3;
+    endcase
+  endfunction
+
+  real cf = 0.0, gain = 0.0, offset = 0.0;
+
+  always @(csel) cf = feedback(csel);
+
+  initial begin
+    gain   = macro.GAIN_E;
+    offset = macro.OFFS_R - macro.OFFS_E;
+  end
+
+  dhow_seq_read_check #(.NAME("read"), .FULL_SCALE(FULL_SCALE), .RAMP(RAMP)) reads (
+    .pd, .rst, .top_r, .in_r, .top_e, .in_e, .az, .held, .csel, .i_din, .vout, .cf, .gain, .offset
+  );
+
+  // ------------------------------------------------------------
+  // Start orders from unknown inputs and clock
+  // ------------------------------------------------------------
+  dhow_seq_start #(.NAME("en_first"), .EN_LOW_AT(20), .CLOCK_AT(30), .RST_HIGH_AT(45),
+                   .EN_HIGH_AT(571)) en_first (.clk_src);
+  dhow_seq_start #(.NAME("rst_n_first"), .RST_LOW_AT(10), .CLOCK_AT(150), .EN_HIGH_AT(240),
+                   .RST_HIGH_AT(671)) rst_n_first (.clk_src);
+  dhow_seq_start #(.NAME("clock_first"), .CLOCK_AT(0), .RST_LOW_AT(420), .EN_LOW_AT(520),
+                   .RST_HIGH_AT(620), .EN_HIGH_AT(771)) clock_first (.clk_src);
+  dhow_seq_start #(.NAME("together"), .EN_LOW_AT(5), .RST_LOW_AT(5), .CLOCK_AT(5),
+                   .EN_HIGH_AT(321), .RST_HIGH_AT(471)) together (.clk_src);
+  dhow_seq_start #(.NAME("clock_last"), .EN_LOW_AT(50), .RST_HIGH_AT(100), .EN_HIGH_AT(300),
+                   .CLOCK_AT(421)) clock_last (.clk_src);
+
+  // ------------------------------------------------------------
+  // Stimulus steps
+  // ------------------------------------------------------------
+  int en_cases  [4];
+  int rst_cases [3];
+  int csel_high = 0, csel_low = 0;
+
+  function automatic int wake_at(input int count);
+    return check.PD_EDGE + count;
+  endfunction
+
+  function automatic int conv_at(input int conversion, input int count);
+    return check.T0_EDGE + check.PERIOD * conversion + count;
+  endfunction
+
+  // Half a nanosecond after the target edge, once the checker has counted it
+  task automatic reach(input int target);
+    if (check.release_edges > target)
+      fail($sformatf("stimulus asked for release edge %0d at edge %0d", target, check.release_edges));
+    while (check.release_edges < target) begin
+      @(posedge clk);
+      #0.5;
+    end
+  endtask
+
+  task automatic set_input(input int setting, input real fraction);
+    csel  = 2'(setting);
+    i_din = fraction * FULL_SCALE * feedback(2'(setting)) / RAMP;
+    $display("input %0.4f us: csel %0d, %0.0f%% of full scale, %.4e A, en %b", $realtime / 1000.0, setting,
+             100.0 * fraction, i_din, en);
+  endtask
+
+  // Restart only while the source is low, so no runt edge is made
+  task automatic clock_on();
+    @(negedge clk_src);
+    #10 clk_run = 1'b1;
+  endtask
+
+  // en low, then the clock stopped, four orders
+  task automatic en_off(input int order);
+    case (order)
+      0: begin #20 en = 1'b0; clk_run = 1'b0; end
+      1: begin #70 en = 1'b0; repeat (4) @(posedge clk); #20 clk_run = 1'b0; end
+      2: begin #60 clk_run = 1'b0; #300 en = 1'b0; end
+      default: begin #70 en = 1'b0; #5 clk_run = 1'b0; end
+    endcase
+  endtask
+
+  // Clock restarted and en released, four orders
+  task automatic en_on(input int order);
+    case (order)
+      0: begin #1500; clock_on(); repeat (4) @(posedge clk); #70 en = 1'b1; end
+      1: begin #1000 en = 1'b1; #500; clock_on(); end
+      2: begin #1200 en = 1'b1; #400; clock_on(); end
+      default: begin #2000; @(negedge clk_src); #10 begin clk_run = 1'b1; en = 1'b1; end end
+    endcase
+  endtask
+
+  // en dropped at a position; a new setting while en is low if one is given
+  task automatic en_case(input int target, input int order, input int setting = -1, input real fraction = 0.0);
+    reach(target);
+    en_off(order);
+    if (setting >= 0) begin
+      set_input(setting, fraction);
+      csel_low++;
+    end
+    en_on(order);
+    en_cases[order]++;
+  endtask
+
+  // rst_n pulled low at a position, three orders
+  task automatic rst_case(input int target, input int order);
+    reach(target);
+    case (order)
+      0: begin #70 rst_n = 1'b0; repeat (3) @(posedge clk); #70 rst_n = 1'b1; end
+      1: begin #20 rst_n = 1'b0; #40 clk_run = 1'b0; #1000 rst_n = 1'b1; #300; clock_on(); end
+      default: begin #70 rst_n = 1'b0; #100 en = 1'b0; #100 rst_n = 1'b1; #100 en = 1'b1; end
+    endcase
+    rst_cases[order]++;
+  endtask
+
+  // Next setting while en is high, the CTIA in reset
+  task automatic change_high(input int conversion, input int count, input int setting, input real fraction);
+    reach(conv_at(conversion, count));
+    #20 set_input(setting, fraction);
+    csel_high++;
+  endtask
+
+  // ------------------------------------------------------------
+  // Stimulus
+  // ------------------------------------------------------------
+  real levels[3];
+  int  positions[$];
+
+  // Positions of the en and rst_n cases
+  int  wake_counts[10]     = '{0, 1, 2, 3, 4, 5, 40, 75, 148, 149};
+  int  conv_counts[40]     = '{0, 1, 2, 3, 4, 5, 50, 98, 99, 100, 101, 102, 103, 104, 105, 110, 114,
+                               115, 120, 124, 125, 126, 127, 130, 136, 137, 138, 139, 145, 148, 149,
+                               150, 158, 159, 160, 161, 162, 163, 164, 165};
+  int  rst_wake_counts[3]  = '{0, 60, 149};
+  int  rst_conv_counts[11] = '{2, 3, 50, 101, 110, 118, 130, 145, 152, 160, 163};
+
+  initial begin
+    levels[0] = 0.1;
+    levels[1] = 0.5;
+    levels[2] = 1.0;
+
+    // Unknown start, reset by en, then the clock
+    #30 en = 1'b0;
+    #10 rst_n = 1'b1;
+    set_input(0, levels[0]);
+    #60 begin clk_known = 1'b1; clk_run = 1'b1; end
+    repeat (5) @(posedge clk);
+    #70 en = 1'b1;
+
+    // One burst: every setting at three levels, changed with en high
+    for (int k = 0; k < 11; k++)
+      change_high(k, k % 3 == 0 ? 163 : k % 3 == 1 ? 130 : 103, (k + 1) / 3, levels[(k + 1) % 3]);
+
+    // Settings changed with en low, then again with en high
+    en_case(conv_at(11, 163), 2, 2, 0.5);
+    change_high(0, 163, 1, 1.0);
+    en_case(conv_at(1, 163), 0, 3, 0.1);
+    change_high(0, 130, 0, 0.5);
+    en_case(conv_at(1, 163), 1, 0, 1.0);
+    change_high(0, 103, 3, 0.5);
+    en_case(conv_at(1, 100), 3, 1, 0.5);
+
+    // en dropped in every state, the clock stopped while it is low
+    positions = '{0, 1, 2};
+    foreach (wake_counts[k]) positions.push_back(wake_at(wake_counts[k]));
+    foreach (conv_counts[k]) positions.push_back(conv_at(0, conv_counts[k]));
+    positions.push_back(conv_at(1, 0));
+    positions.push_back(conv_at(1, 3));
+    positions.push_back(conv_at(1, 120));
+    positions.push_back(conv_at(1, 150));
+    positions.push_back(conv_at(2, 60));
+    foreach (positions[k]) en_case(positions[k], k % 4);
+
+    // rst_n pulled low in the wake and mid-conversion
+    positions = '{1};
+    foreach (rst_wake_counts[k]) positions.push_back(wake_at(rst_wake_counts[k]));
+    foreach (rst_conv_counts[k]) positions.push_back(conv_at(0, rst_conv_counts[k]));
+    positions.push_back(conv_at(1, 0));
+    foreach (positions[k]) rst_case(positions[k], k % 3);
+
+    // A last conversion after the final release
+    reach(conv_at(1, 10));
+    finish_run(1'b1);
+  end
+
+  // ------------------------------------------------------------
+  // Watchdog, on the free-running source
+  // ------------------------------------------------------------
+  int source_edges = 0;
+
+  always @(posedge clk_src) begin
+    source_edges++;
+    if (source_edges > WATCHDOG) begin
+      fail($sformatf("watchdog: stimulus not at its end after %0d clock edges", WATCHDOG));
+      finish_run(1'b0);
+    end
+  end
+
+  // ------------------------------------------------------------
+  // Figures
+  // ------------------------------------------------------------
+  task automatic reached_two(input string name, input int conversions, inout int misses);
+    if (conversions < 2) begin
+      misses++;
+      $display("FAIL %0.4f us %s: %0d conversions after reset, the unknown test needs two", $realtime / 1000.0, name,
+               conversions);
+    end
+  endtask
+
+  task automatic finish_run(input logic complete);
+    int total, unknown_bits, misses;
+
+    if (complete && reads.checked != check.reads_due)
+      fail($sformatf("%0d end reads checked, the table gives %0d", reads.checked, check.reads_due));
+
+    misses = 0;
+    reached_two("main",        check.conversions,             misses);
+    reached_two("en_first",    en_first.check.conversions,    misses);
+    reached_two("rst_n_first", rst_n_first.check.conversions, misses);
+    reached_two("clock_first", clock_first.check.conversions, misses);
+    reached_two("together",    together.check.conversions,    misses);
+    reached_two("clock_last",  clock_last.check.conversions,  misses);
+
+    check.report();
+    reads.report();
+    unknown.report();
+    en_first.check.report();
+    en_first.unknown.report();
+    rst_n_first.check.report();
+    rst_n_first.unknown.report();
+    clock_first.check.report();
+    clock_first.unknown.report();
+    together.check.report();
+    together.unknown.report();
+    clock_last.check.report();
+    clock_last.unknown.report();
+    $display("count bench: en cases by order %0d %0d %0d %0d, rst_n cases by order %0d %0d %0d",
+             en_cases[0], en_cases[1], en_cases[2], en_cases[3], rst_cases[0], rst_cases[1], rst_cases[2]);
+    $display("count bench: csel changes %0d with en high, %0d with en low; %0d source edges",
+             csel_high, csel_low, source_edges);
+
+    total = failures + check.all_failures() + reads.failures
+          + en_first.check.all_failures() + rst_n_first.check.all_failures()
+          + clock_first.check.all_failures() + together.check.all_failures()
+          + clock_last.check.all_failures();
+    unknown_bits = misses + unknown.unknown + en_first.unknown.unknown + rst_n_first.unknown.unknown
+                 + clock_first.unknown.unknown + together.unknown.unknown + clock_last.unknown.unknown;
+
+    $display("failures = %0d", total);
+    $display("x_after_reset = %0d", unknown_bits);
+    if (complete) $display("seq_sim finished");
+    $finish;
+  endtask
+
+endmodule
