@@ -44,6 +44,11 @@ $(LAYOUT_GDS): layout/ctia_core.py
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/ctia_core.py $@
 
+# Sequencer testbench in Icarus around the real-number model
+.PHONY: seq-sim
+seq-sim:
+	bash rtl/seq_sim.sh
+
 # Sequencer through the stock OpenROAD flow, its figures and the routed picture
 FLOW_GDS := build/flow/results/ihp-sg13g2/dhow_seq/base/6_final.gds
 .PHONY: flow

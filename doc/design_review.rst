@@ -22,8 +22,9 @@ the run or test that covers it today.
      - Serious
      - en low or rst_n low resets every register of dhow_seq asynchronously, and the release
        passes a two-flop synchroniser on clk, so every wake runs in full.
-     - RTL (rtl/dhow_seq.sv). The seq_sim bench that drops en in every state with clk stopped
-       is not built yet and is listed in signoff/pending.
+     - seq_sim (rtl/dhow_seq_tb.sv): en dropped at 62 positions in power-down, wake and
+       conversion, with the clock stopped, in four orders of en and clock; rst_n pulled low at
+       16 positions; rows seq_bench and seq_reset.
    * - 2
      - held = 10 rose with the end level's switches, 1 us before vout had slewed from the
        reset level, so an ADC sampling on the edge read a difference near zero.

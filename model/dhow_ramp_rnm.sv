@@ -91,7 +91,7 @@ module dhow_ramp_rnm #(
   real  bias;           // 0 to 1, settled share of the bias lines
 
   assign safe    = dvdd < DVDD_MIN;
-  assign powered = avdd >= AVDD_MIN && !safe && pd !== 1'b1 && ibias >= IBIAS_MIN;
+  assign powered = avdd >= AVDD_MIN && !safe && pd === 1'b0 && ibias >= IBIAS_MIN;
 
   // ------------------------------------------------------------
   // Setting

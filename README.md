@@ -102,11 +102,13 @@ XSPICE and the Icarus bridge, Icarus Verilog, Magic, Netgen and KLayout, a Pytho
 module ($PYTHON_EXE) for the layout script, and the IHP SG13G2 kit under $PDK_ROOT. `.ci/run`
 checks for these and runs `make test`.
 
-Three more targets are run by hand and recorded, not run in CI:
+More targets are run by hand and recorded, not run in CI:
 
     make layout      # build/layout/ctia_core.gds from layout/ctia_core.py
+    make flow        # the sequencer through the OpenROAD flow, its figures and doc/seq_routed.png
     make crossings   # each block's shortest bench at the corner crossings (sweeps/crossings.toml)
     make mismatch    # the channel at csel 0 over 20 mismatch samples (sweeps/mismatch.toml)
+    make records     # the model's transfer curves and burst, the dark output (sweeps/records.toml)
 
 ## 4. Files
 
@@ -116,10 +118,12 @@ The repository is laid out as the following table shows.
 |---|---|
 | spice/ | one subcircuit a block, hand-written |
 | layout/ | the CTIA core's layout script (klayout.db with the kit's PCells) and its picture's script |
-| rtl/ | the sequencer and its d_cosim wrapper |
+| rtl/ | the sequencer, its d_cosim wrapper and its self-checking testbench |
+| model/ | the real-number model of the macro (dhow_ramp_rnm.sv) and its stimulus-driven testbench |
+| flow/ | the sequencer's OpenROAD flow: configuration, constraints, the flow script and its figures |
 | benches/ | ngspice decks; rig.inc is the channel's surroundings (supplies, photodiode, MCU) and seq_drive.inc the cosimulated sequencer with its standard-cell drivers. sh_tran.sp, the hold's read transient on its own, is not a sign-off bench and is run by hand with a corner's model header |
-| meas/ | ramp fit, loop-gain extraction and the benches' post scripts |
+| meas/ | ramp fit, loop-gain extraction, the benches' post scripts, the model bench and the model's records |
 | tests/ | unit tests of meas/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (dhow_ramp.toml, ctia_core.toml), the locked limits and the pending list |
-| sweeps/ | configurations of the crossing and mismatch sweeps, outside CI |
+| sweeps/ | configurations of the crossing, mismatch and model-record sweeps, outside CI |
 | doc/ | design notes, the review tables, the crossing and mismatch records, the ramp plot and the core's layout picture |

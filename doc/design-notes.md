@@ -67,6 +67,11 @@ Figures are from schematic simulations at the corner named.
 |---|---|---|
 | Icarus 13 refused a named assignment pattern for a packed-struct constant | a tool limit | a concatenation constant |
 
+| seq_sim's read check failed at time 0 | the model's defaults had moved to the typical corner's block runs, with unequal read gains and offsets | the expected read is GAIN_E Q/Cf + OFFS_R - OFFS_E; 0.35 mV is left at csel 0, inside the 1.2 mV tolerance |
+| Under the planted held fault the checkers' self-test failed, so the command crashed instead of counting | the self-test used dhow_seq as its clean reference | the self-test replays the checker's own table and never compiles the sequencer |
+| The checker never armed when en started at 0, and lost the first pd measurement | no event fires at time 0, and the last-seen outputs stayed unknown until the first change | arming waits on the level; the last-seen outputs are updated at every edge |
+| Icarus refused a string ternary and printed a package's time in ps | tool limits | if/else into string variables; time taken in each module |
+
 ## 7. CTIA core layout
 
 Figures from `signoff run signoff/ctia_core.toml` (kit DRC, Magic and netgen) and from
