@@ -73,6 +73,16 @@ sim: venv rtl layout
 	$(SIGNOFF) sim signoff/dhow_ramp.toml channel --corner tt --samples 0 --out $(SIM_OUT)
 	$(PYTHON) meas/plot_ramp.py $(SIM_OUT)/spec/channel doc/ramp.png
 
+# Datasheet: the timing plot and the tables from one sign-off run, and the records
+DATASHEET_RUN ?= $(error set DATASHEET_RUN, the sign-off run's name, such as "CI run of commit abc1234")
+RECORDS_RUN   ?= $(DATASHEET_RUN)
+TIMING_WAVE   := build/signoff/dhow_ramp/spec/channel/tt_csel_0/channel.txt
+.PHONY: datasheet
+datasheet: venv
+	$(PYTHON) doc/plot_timing.py --run "$(DATASHEET_RUN)" $(TIMING_WAVE) doc/timing.png
+	$(PYTHON) doc/make_datasheet.py build/signoff/dhow_ramp/spec --core build/signoff/ctia_core \
+	  --records build/records/spec --run "$(DATASHEET_RUN)" --records-run "$(RECORDS_RUN)"
+
 # Corner crossings and the mismatch run: long sweeps outside CI, their configurations in sweeps/
 SWEEP_JOBS ?= 3
 .PHONY: crossings mismatch records

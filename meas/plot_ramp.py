@@ -33,7 +33,7 @@ def main(folder, target):
         bottom.plot(1e6 * (grid - grid[0]), 100 * residual / ramp.FULL_SCALE, label=label)
     top.set_ylabel("out (V)")
     top.legend(fontsize=8)
-    top.set_title("CTIA ramp at full scale, tt, schematic (channel bench)")
+    top.set_title("CTIA ramp at full scale, tt, extracted core (channel bench)")
     bottom.set_ylabel("residual (% FS)")
     bottom.set_xlabel("time from reset release (us)")
     for axis in (top, bottom):
