@@ -81,7 +81,7 @@ TIMING_WAVE   := build/signoff/dhow_ramp/spec/channel/tt_csel_0/channel.txt
 datasheet: venv
 	$(PYTHON) doc/plot_timing.py --run "$(DATASHEET_RUN)" $(TIMING_WAVE) doc/timing.png
 	$(PYTHON) doc/make_datasheet.py build/signoff/dhow_ramp/spec --core build/signoff/ctia_core \
-	  --records build/records/spec --run "$(DATASHEET_RUN)" --records-run "$(RECORDS_RUN)"
+	  --records build/records/spec --run "$(DATASHEET_RUN)" --records-run "$(RECORDS_RUN)" --readme README.md
 
 # Corner crossings and the mismatch run: long sweeps outside CI, their configurations in sweeps/
 SWEEP_JOBS ?= 3

@@ -305,3 +305,28 @@ class Generation(Folder):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class ReadmeBlock(unittest.TestCase):
+    MAKERS = {"electrical": lambda: "| e |", "model": lambda: "| m |", "sequencer": lambda: "| s |"}
+
+    def write(self, text):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        path = Path(folder.name) / "README.md"
+        path.write_text(text)
+        return path
+
+    def test_block_replaced(self):
+        path = self.write(f"# x\n\n{datasheet.RESULTS_BEGIN}\nold table\n{datasheet.RESULTS_END}\n\nafter\n")
+        text = datasheet.results_block(path, self.MAKERS, "run of commit abc1234")
+        self.assertNotIn("old table", text)
+        self.assertIn("run of commit abc1234", text)
+        self.assertLess(text.index("| e |"), text.index("| s |"))
+        self.assertTrue(text.endswith(f"{datasheet.RESULTS_END}\n\nafter\n"))
+
+    def test_missing_or_swapped_markers_fail(self):
+        for text in ["# x\nno markers\n", f"{datasheet.RESULTS_END}\n{datasheet.RESULTS_BEGIN}\n",
+                     f"{datasheet.RESULTS_BEGIN}\n{datasheet.RESULTS_BEGIN}\n{datasheet.RESULTS_END}\n"]:
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.results_block(self.write(text), self.MAKERS, "run")
