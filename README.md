@@ -44,6 +44,15 @@ rtl/dhow_seq.sv is the sequencer. en low or rst_n low puts it into power-down at
 release passes a two-flop synchroniser, so every wake-up runs its full 150 clocks. A conversion
 takes 166 clocks of a 10 MHz clock; its table is at the head of the source.
 
+model/dhow_ramp_rnm.sv is a real-number model of the macro in SystemVerilog that can stand in
+for the transistors in a system simulation. Its parameters (reset level, feedback capacitance,
+release step, loop lag, leakage, output floor, the two reads' gain and offset, wake-up) come
+from short block runs of ctia_core and sh at each corner and setting (meas/model_bench.py), and
+its end-of-ramp read is compared with the transistor channel's (row model_agree). The sequencer
+has a self-checking Icarus testbench around the model (rtl/dhow_seq_tb.sv, rows seq_bench and
+seq_reset) and goes through the kit's stock OpenROAD flow on sg13g2_stdcell by one script
+(flow/seq_flow.sh, rows seq_setup, seq_hold and seq_route; doc/seq_routed.png).
+
 ## 2. Results
 
 Every figure is simulated in ngspice with the kit's models at the corners tt (3.3 V, 27 C),
