@@ -131,6 +131,8 @@ More targets are run by hand and recorded, not run in CI:
     make crossings   # each block's shortest bench at the corner crossings (sweeps/crossings.toml)
     make mismatch    # the channel at csel 0 over 20 mismatch samples (sweeps/mismatch.toml)
     make records     # the model's transfer curves and burst, the dark output (sweeps/records.toml)
+    make seq-sim     # the sequencer's self-checking testbench around the model, in Icarus
+    make datasheet DATASHEET_RUN="..."   # doc/datasheet.md and this file's results from a sign-off run
 
 ## 4. Files
 
