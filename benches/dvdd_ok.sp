@@ -34,6 +34,10 @@ Xs2  dvdd avdd 0 0 safe son2 soff2 dhow_safe_on
 Xs3  dvdd avdd 0 0 safe son3 soff3 dhow_safe_on
 Xw_safe safe 0 cparasitic c=50f
 
+* The trips and the shifters' release are slow regenerations at nA: at reltol 1e-4 ngspice
+* stops at one of them (timestep too small) in about a third of the runs, at 1e-5 in none.
+.option reltol=1e-5
+
 .save time v(avdd) v(dvdd) v(safe) v(ly1) i(vok)
 .tran 100n 3m 0 100n
 
