@@ -28,8 +28,9 @@ in the following table with its command, from the project's root, and the commit
 | run | command | commit |
 |---|---|---|
 | crossings | `make crossings`, which runs `signoff run sweeps/crossings.toml --only spec -j 3 --out build/crossings` | 0b4b011 |
-| detector follow | `signoff sim sweeps/crossings.toml dvdd_ok --samples 0 -j 1 --out build/crossings_dvdd_ok` | 8220b89 |
-| blocks at the locked corners | `signoff sim sweeps/blocks.toml dvdd_ok lvlshift --samples 0 -j 1 --out build/blocks` | 8220b89 |
+| detector follow | `signoff sim sweeps/crossings.toml dvdd_ok --schematic --samples 0 --out build/crossings_dvdd_ok` | e65e05d |
+| detector at the locked corners | `signoff sim sweeps/blocks.toml dvdd_ok --schematic --samples 0 --out build/blocks_dvdd_ok` | e65e05d |
+| level shifter at the locked corners | `signoff sim sweeps/blocks.toml dvdd_ok lvlshift --samples 0 -j 1 --out build/blocks` | 8220b89 |
 | top-level rerun | `signoff sim sweeps/crossings.toml pd channel --samples 0 -j 3 --out build/crossings_top` | 5c93aa1 |
 | mismatch | `make mismatch SWEEP_JOBS=2`, which runs `signoff run sweeps/mismatch.toml --only spec -j 2 --out build/mismatch` | 5209843 |
 | first crossings | `make crossings`, before the transient benches started from the unpowered circuit | 4a5a1ec |
@@ -69,12 +70,12 @@ project's own.
 | sh_pm | sh_loop.pm_deg (deg) | at least 55 deg | 84.2 | 69.1 | 78.7 | 73.8 | met |
 | startup | startup.t_bias_us (us) | at most 20 us | 1.74 | 2.52 | 2.50 | 1.75 | met |
 | pd_current | pd.i_avdd_na (nA) | at most 100 nA | 3.3 | 8.7 | 15.7 | 1.2 | met |
-| dvdd_trip_up | dvdd_ok.trip_up_v (V) | 0.3 to 0.9 V | 0.708 | 0.485 | 0.529 | 0.667 | met |
+| dvdd_trip_up | dvdd_ok.trip_up_v (V) | 0.3 to 0.9 V | 0.864 | 0.602 | 0.609 | 0.860 | met |
 | dvdd_trip_down | dvdd_ok.trip_down_v (V) | 0.3 to 0.9 V | 0.562 | 0.303 | 0.357 | 0.343 | met |
-| dvdd_follow | dvdd_ok.follow_gap_mv (mV) | at most 10 mV | 153 (missed) | 103 (missed) | 64 (missed) | 191 (missed) | missed |
-| dvdd_ok_current | dvdd_ok.i_max_na (nA) | at most 10 nA | 2.79 | 2.58 | 5.87 | 0.46 | met |
+| dvdd_follow | dvdd_ok.follow_gap_mv (mV) | at most 10 mV | 2.07 | 4.65 | 4.90 | 1.49 | met |
+| dvdd_ok_current | dvdd_ok.i_max_na (nA) | at most 10 nA | 2.79 | 2.75 | 6.10 | 0.46 | met |
 | dvdd_safe_absent | dvdd_ok.safe_absent_pct (% avdd) | at least 90% | 100.0 | 100.0 | 100.0 | 100.0 | met |
-| dvdd_safe_present | dvdd_ok.safe_present_pct (% avdd) | -10 to 10% | 1.4e-10 | 2.1e-06 | 2.2e-06 | 1.3e-10 | met |
+| dvdd_safe_present | dvdd_ok.safe_present_pct (% avdd) | -10 to 10% | 4.0e-08 | 5.6e-04 | 5.7e-04 | 4.0e-08 | met |
 | shift_delay | lvlshift.tpd_max_ns (ns) | at most 10 ns | 1.47 | 1.20 | 1.07 | 1.42 | met |
 | shift_edge | lvlshift.edge_max_ns (ns) | at most 2 ns | 0.52 | 0.49 | 0.47 | 0.52 | met |
 | shift_safe | lvlshift.y_safe_v (V) | -0.1 to 0.1 V | 5.2e-12 | 6.2e-08 | 8.0e-08 | 3.9e-12 | met |
@@ -94,46 +95,38 @@ The gain follows cap_cmim, slow (wcs) near 0.90 and fast (bcs) near 1.10, as at 
 corners. At ss_bcs the CTIA resets lowest (out 2.24 V) and its 1.32 V ramp ends at 0.96 V, the
 lowest end level of all corners, with inl at csel 0 at 0.123% FS.
 
-## 4. Misses
+## 4. Supply detector follow
 
-One row of the blocks is missed at every corner: dvdd_ok releases safe before dvdd is high
-enough for a shifter to switch. The detector follow figures are given in the following table,
-from the detector follow run at the crossings and the blocks run at the locked corners (dvdd
-rising at 1 V/ms).
+dvdd_ok releases safe once a replica of a shifter, with its input at dvdd, has flipped. The
+detector follow figures are given in the following table, from the detector follow run at the
+crossings and the detector run at the locked corners (dvdd rising at 1 V/ms). follow_v is the
+dvdd at which the shifter whose input is high turns its y on.
 
 | corner | run | trip_up_v (V) | follow_v (V) | follow_gap_mv (mV) | row (at most 10 mV) |
 |---|---|---|---|---|---|
-| ss_cold_hv | detector follow | 0.708 | 0.861 | 153 | missed |
-| ff_hot_lv | detector follow | 0.485 | 0.588 | 103 | missed |
-| ff_wcs | detector follow | 0.529 | 0.593 | 64 | missed |
-| ss_bcs | detector follow | 0.667 | 0.858 | 191 | missed |
-| tt | blocks | 0.596 | 0.738 | 142 | missed |
-| ss_cold | blocks | 0.671 | 0.858 | 187 | missed, run void (see below) |
-| ff_hot | blocks | 0.528 | 0.592 | 65 | missed |
-
-A shifter whose input is high keeps its safe output until dvdd reaches the follow level. At
-commit 0b4b011 the pd, rst and drst shifters took their command as it is, so in the gap those
-controls were off at the analog while the sequencer held them on. The pd bench ramps dvdd from 0
-to its full value in 10 us with en low. At ss_bcs safe fell at 47.73 us with dvdd at 0.834 V,
-pd_h, rst_h and drst_h fell with it, the analog supply current rose to about 100 uA, and at
-48.13 us (dvdd 0.878 V), as the shifters flipped back, ngspice stopped with "Timestep too small",
-so the crossings run has no pd_current at ss_bcs. These figures come from a copy of that run's
-deck saving every node (the pd bench saves only the supply current).
-
-Since commit 9980052 those three shifters take the command inverted and are read at yb, so their
-latch holds pd, rst and drst on through the gap, and only controls whose safe level is off (az,
-the hold switches, csel) stay off a little longer. The top-level rerun at 5c93aa1 gives
-pd_current 1.24 nA at ss_bcs (3.3, 8.7 and 15.7 nA at the other crossings), and the channel
-lines of section 3 come from it. The gap itself stays, and dvdd_follow stays missed.
+| ss_cold_hv | detector follow | 0.864 | 0.866 | 2.07 | met |
+| ff_hot_lv | detector follow | 0.602 | 0.607 | 4.65 | met |
+| ff_wcs | detector follow | 0.609 | 0.614 | 4.90 | met |
+| ss_bcs | detector follow | 0.860 | 0.862 | 1.49 | met |
+| tt | detector | 0.751 | 0.752 | 1.82 | met |
+| ss_cold | detector | 0.860 | 0.862 | 1.70 | met |
+| ff_hot | detector | 0.608 | 0.613 | 4.92 | met |
 
 The detector's dvdd-gated NMOS (0.3u/6u) trips where it sinks its nA mirror current, while the
-shifter's 4u/0.45u pull-down must overcome the latch PMOS at tens of uA, by estimate about two
-decades more current per square. The trip therefore sits 60 to 190 mV of gate drive lower, and
-the gap is widest for slow transistors at -40 C, where the shifter needs 0.86 V. No size change
-of either block closes it: by the subthreshold slope (about 60 mV a decade at -40 C, an estimate)
-ten times less sense current raises the trip by about 60 mV, and a weaker latch PMOS slows the
-shifter's own edge. A trip set by a replica of the shifter's pull-down against a scaled copy of
-its latch current would close it. Neither block was changed (doc/design-notes.md, section 4).
+shifter's 4u/0.45u pull-down must overcome the latch PMOS at tens of uA. Before commit e65e05d
+that sense trip released safe directly, 64 to 191 mV of dvdd before a shifter could switch, and
+dvdd_follow was missed at every corner. The sense trip now only enables the replica, whose
+input leg is 3/4 of the shifter's, so it flips a little above a shifter's bare threshold and a
+shifter released by safe turns over within a few microseconds. Between the sense trip and the
+replica's flip (0.66 to 0.86 V at ss_cold, 0.52 to 0.61 V at ff_hot) the replica's leg fights
+its latch PMOS and the detector draws about 10 uA from avdd, in the detector bench's waveforms
+at the three locked corners. The falling trip is still the sense trip's. The history of the gap
+and of the replica's first form is in doc/design-notes.md, section 4.
+
+At the old detector the pd, rst and drst shifters were given their command inverted and read at
+yb (commit 9980052), so their latch holds those controls on while safe is high, and they stay so.
+The pd lines of section 3 come from the old detector (top-level rerun at 5c93aa1); the detector's
+own current moved by at most 0.23 nA.
 
 The first crossings run (commit 4a5a1ec) also missed startup at ss_bcs: ngspice found no
 operating point with the supply at 0 V ("Transient op failed, timestep too small"). The benches
@@ -143,11 +136,11 @@ the CTIA core's estimated wire loads left its schematic, and the benches start f
 unpowered circuit.
 
 At the locked corners the blocks run met every level-shifter row (delay 1.03 to 1.48 ns, edges
-0.42 to 0.58 ns, static current 0.05 to 0.29 nA) and the detector rows at tt and ff_hot. At
-ss_cold its dvdd_ok run stopped at 2.374 ms, as safe rose on the falling dvdd at 0.306 V, with
-"Timestep too small" at the analog supply node, so signoff voided the run and every dvdd_ok row
-at ss_cold reads as not measured. The follow figures above for ss_cold were printed from the part
-of the run before the stop.
+0.42 to 0.58 ns, static current 0.05 to 0.29 nA), and the detector run met every detector row.
+At ngspice's reltol of 1e-4 the detector bench stopped with "Timestep too small" at a trip or at
+the shifters' release in about a third of the trial runs, at points that moved with any change
+of netlist, saved vectors or solver. The bench sets reltol 1e-5, at which none of its runs
+stopped (doc/design-notes.md, section 4).
 
 ## 5. Mismatch
 

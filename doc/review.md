@@ -16,7 +16,7 @@ simulated from its extracted layout and the other blocks from their schematics.
 | R4 loop and noise benches without an operating point | ctia_loop and sh_loop print op_err_LOOP_mv and their post gives no pm_deg if any is above 10 mV; ctia_noise holds out on g through a bench inductor and prints g_op_v | op_err at most 1.2e-6 mV (ctia_loop, extracted core) and 1.4 mV (sh_loop, ff_hot) |
 | R5 noise of the bias line | ctia_noise runs ctia_amp with bias_gen fed from the bench's 1 uA mirror, every corner | vn_1k_nv 40.8 / 46.5 / 51.1 (ss_cold / tt / ff_hot), limit 100, schematic .noise estimate |
 | R6 switch resistance and the integrating loop | ctia_loop: reset loop and integrating loop at the row's setting, vdet 0.8 and 1.4 V, every corner; inl at csel 0, ff_hot | worst pm_deg 79.5 (ss_cold, csel 2) over 12 runs on the extracted core. R_rst + R_drst 3.0 kOhm and R_sel 1.2 kOhm at ss_cold, from the switch sizes in spice/ctia_net.spice. channel inl at csel 0, ff_hot 0.24% |
-| R7 dvdd absent | pd runs with dvdd absent while avdd rises, then dvdd rising late, then both present; i_avdd_na is the worst of the three | i_avdd_na 15.5 nA at ff_hot, limit 100. At the crossings 1.2 to 15.7 nA (doc/crossings.md); see the follow gap below |
+| R7 dvdd absent | pd runs with dvdd absent while avdd rises, then dvdd rising late, then both present; i_avdd_na is the worst of the three | i_avdd_na 15.5 nA at ff_hot, limit 100. At the crossings 1.2 to 15.7 nA (doc/crossings.md, before the detector's replica trip); see the follow gap below |
 | R8 power-down still draws the bias current | pd feeds ibias from a kit PMOS mirror on the counted supply; wake_settle | the mirror output is on the counted supply in pd (15.5 nA in all); wake_settle 0.0070% worst |
 | R9 no headroom at the bottom at ss_cold | channel prints out_min_v and inl at ss_cold; the crossings run | out_min_v 1.20 V at ss_cold and 0.97 V at the ss_bcs crossing, with inl at most 0.28% (doc/crossings.md, section 6) |
 
@@ -25,7 +25,7 @@ simulated from its extracted layout and the other blocks from their schematics.
 | finding | what was done | shown by | state |
 |---|---|---|---|
 | L1 the CTIA draws 30 uA where the specification budgets 20 | load and its cascode scaled to 20x the bias replica (spice/ctia_amp.spice); M1 unchanged, gm 0.50 / 0.42 / 0.36 mS (ss_cold / tt / ff_hot, .op of the ctia_noise bench). The release dummies were then retrimmed on the extracted core (L3) | active_current; ctia_pm, ctia_noise and inl at every corner | active_current 68.3 uA at tt; ctia_pm 79.5 deg worst; ctia_noise 51.1 nV/rtHz worst; inl 0.24% worst |
-| L2 transient benches start from ngspice's transient fallback | every source that feeds the circuit is 0 V or 0 A at t = 0 (the detector bias, the 1 uA reference, the photocurrent and the csel levels ramp with the supplies), so all nodes at 0 V is the operating point, and channel, ratio, wake, pd and startup start from it with tran uic; the core supply comes up in the first 100 ns, before avdd (benches/rig.inc) | signoff's notes on those benches | no fallback note in the CI run. A separate finding of this work: dvdd_ok releases safe 64 to 191 mV of dvdd before a shifter can switch, so the pd, rst and drst shifters now take their command inverted and are read at yb, holding their safe level through the gap (doc/crossings.md, section 4; the gap itself stands in signoff/pending) |
+| L2 transient benches start from ngspice's transient fallback | every source that feeds the circuit is 0 V or 0 A at t = 0 (the detector bias, the 1 uA reference, the photocurrent and the csel levels ramp with the supplies), so all nodes at 0 V is the operating point, and channel, ratio, wake, pd and startup start from it with tran uic; the core supply comes up in the first 100 ns, before avdd (benches/rig.inc) | signoff's notes on those benches | no fallback note in the CI run. A separate finding of this work: dvdd_ok releases safe 64 to 191 mV of dvdd before a shifter can switch, so the pd, rst and drst shifters now take their command inverted and are read at yb, holding their safe level through the gap (doc/crossings.md, section 4). The gap was then closed by a trip set by a replica of a shifter: 1.5 to 4.9 mV at the seven corners, limit 10 |
 | L3 nonlinearity is set by the release instant, which extraction moves | the core drawn with each switch beside its dummy, fb and g kept apart (0.8 fF from the fb side to the g side after a vss shield over the reset switches); the g-side dummy retrimmed to 2.145u and the fb-side dummy to 1.1u on the extracted core (doc/design-notes.md, section 2) | inl at csel 0 to 3, every corner, extracted core | inl 0.08 to 0.24% over the 12 channel runs; 0.12 to 0.28% at the four crossings |
 | L4 dark pedestal from leakage into din at the hot corner | none needed for a row; din's diffusion kept small in the drawing | the mismatch run's pedestal at csel 0 (doc/crossings.md, section 5, schematic, before the retrim) | pedestal -0.022 to +0.034% FS over 20 samples at tt. The pedestal by corner and setting is for the datasheet, which is not built yet |
 
