@@ -21,7 +21,8 @@
 *   sense trip up     0.66 / 0.59 / 0.52 V
 *   follow gap        1.7 / 1.8 / 4.9 mV of dvdd from trip up to the shifter's y
 *   supply current    safe 0.35 / 1.7 / 4.0 nA, ok 0.46 / 2.6 / 6.1 nA
-*   replica fight     about 10 uA, only while dvdd lies between the two up trips
+*   replica fight     10 uA average, peaks 76 / 123 / 141 uA, only while dvdd
+*                     lies between the two up trips
 *   x                 ok 0 V, safe avdd
 *   r1 / r2           reset avdd / 0 V, ok 0 V / avdd
 

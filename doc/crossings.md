@@ -119,8 +119,9 @@ dvdd_follow was missed at every corner. The sense trip now only enables the repl
 input leg is 3/4 of the shifter's, so it flips a little above a shifter's bare threshold and a
 shifter released by safe turns over within a few microseconds. Between the sense trip and the
 replica's flip (0.66 to 0.86 V at ss_cold, 0.52 to 0.61 V at ff_hot) the replica's leg fights
-its latch PMOS and the detector draws about 10 uA from avdd, in the detector bench's waveforms
-at the three locked corners. The falling trip is still the sense trip's. The history of the gap
+its latch PMOS and the detector draws 10 to 11 uA from avdd on average, with peaks of 76, 123
+and 141 uA (ss_cold, tt, ff_hot), from a copy of the detector bench at e65e05d that writes its
+waveforms. The falling trip is still the sense trip's. The history of the gap
 and of the replica's first form is in doc/design-notes.md, section 4.
 
 At the old detector the pd, rst and drst shifters were given their command inverted and read at

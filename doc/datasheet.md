@@ -327,7 +327,8 @@ avdd and dvdd may come up in either order. While dvdd is below the detector's tr
 0.86 V rising and 0.30 to 0.56 V falling in the crossings record (doc/crossings.md, schematic),
 safe holds the analog in power-down. The rising trip is set by a replica of a level shifter, so
 every shifter follows its input within 5 mV of dvdd after the trip. In the 70 to 180 mV of
-dvdd just below that trip, the detector draws about 10 uA from avdd. en should stay low until
+dvdd just below that trip, the detector draws about 10 uA from avdd on average and up to
+0.14 mA at its edges (schematic). en should stay low until
 dvdd is up.
 
 ## 13. Use with the MCU

@@ -48,7 +48,7 @@ Figures are from schematic simulations at the corner named.
 | dvdd_ok stuck mid-rail drawing 13.7 uA | the first inverter's NMOS source was on the sense diode node, and its crowbar current starved the dvdd-gated device | inverter source to vss |
 | dvdd_ok mid-rail at 6 uA after the operating point, 44 uA crowbar for ms | an off-PMOS leakage pull-up gave 0.2 pA at ss_cold, below gmin, and leakage spans four decades over the corners | its own nA reference from a four-diode PMOS stack, a mirror pull-up and a keeper |
 | dvdd_ok releases safe 64 to 191 mV of dvdd before a shifter with its input high can turn on (ss_bcs: trip 0.667 V, on at 0.858 V), at the crossings and the locked corners; in the gap pd, rst and drst are off at the analog, which powers up (about 100 uA in the pd bench at ss_bcs, whose transient stops there) | the detector's dvdd-gated NMOS trips at nA, while the shifter's pull-down must overcome its latch PMOS at tens of uA, so the two thresholds lie apart and do not track | pd, rst and drst shifters take their command inverted and are read at yb, so their latch holds those controls on through the gap (pd at ss_bcs 1.24 nA); no small change of either block closes 190 mV, so the gap was closed by a replica trip (next rows) |
-| a replica of the shifter's legs and latch, with input at dvdd and enabled by the sense trip, flipped by slow creep near its bare threshold, 70 mV of dvdd below where a shifter released by safe turns over (ff_hot, no skew: gap 11 mV) | a latch held near its threshold for the whole ramp flips where a freshly released one cannot yet | first a 300 um NMOS sink on r2, on until the replica flips (gap 0.15 to 0.24 mV, but a channel charge that pulled its inner nodes to -0.46 V as it turned off, and stopped runs); then the replica's input leg at 3/4 of the shifter's, so it flips a little above the bare threshold: gap 1.5 to 4.9 mV at the seven corners, trip up 0.60 to 0.86 V |
+| a replica of the shifter's legs and latch, with input at dvdd and enabled by the sense trip, flipped by slow creep near its bare threshold, 11 mV of dvdd below where a shifter released by safe turns over (ff_hot, legs as the shifter's) | a latch held near its threshold for the whole ramp flips where a freshly released one cannot yet | first a 300 um NMOS sink on r2, on until the replica flips (gap 0.15 to 0.24 mV, but the trip rose by up to 73 mV, to 0.884 V at ss_cold_hv against the 0.9 V limit, and its channel charge pulled its inner nodes to -0.46 V as it turned off); then the replica's input leg at 3/4 of the shifter's, so it flips a little above the bare threshold: gap 1.5 to 4.9 mV at the seven corners, trip up 0.60 to 0.86 V |
 | dvdd_ok bench stops with 'timestep too small' at a trip or at the shifters' release, trouble at node avdd, in 4 of 12 trial runs (four leg widths at three corners), at points that move with any change of the netlist, of the saved vectors or of the solver | Newton fails to converge even at the smallest step during the slow nA regenerations; the cause in the models was not found. KLU stopped 2 of 12; trap, a 20 ns maximum step, itl4 100, bypass 0, rshunt and cshunt were no better | the bench sets reltol 1e-5, at which none of 24 trial runs (sparse and KLU) and none of the seven corner runs stopped |
 
 
