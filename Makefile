@@ -68,10 +68,10 @@ signoff: venv rtl layout
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-# Channel at the typical corner, all four settings, and the ramp plot
+# Channel at the typical corner, all four settings, and the ramp plot (under build/ only)
 sim: venv rtl layout
 	$(SIGNOFF) sim signoff/dhow_ramp.toml channel --corner tt --samples 0 --out $(SIM_OUT)
-	$(PYTHON) meas/plot_ramp.py $(SIM_OUT)/spec/channel doc/ramp.png
+	$(PYTHON) meas/plot_ramp.py $(SIM_OUT)/spec/channel $(SIM_OUT)/ramp.png --run "make sim"
 
 # Datasheet: the timing plot and the tables from one sign-off run, and the records
 DATASHEET_RUN ?= $(error set DATASHEET_RUN, the sign-off run's name, such as "CI run of commit abc1234")
@@ -80,6 +80,7 @@ TIMING_WAVE   := build/signoff/dhow_ramp/spec/channel/tt_csel_0/channel.txt
 .PHONY: datasheet
 datasheet: venv
 	$(PYTHON) doc/plot_timing.py --run "$(DATASHEET_RUN)" $(TIMING_WAVE) doc/timing.png
+	$(PYTHON) meas/plot_ramp.py build/signoff/dhow_ramp/spec/channel doc/ramp.png --run "$(DATASHEET_RUN)"
 	$(PYTHON) doc/make_datasheet.py build/signoff/dhow_ramp/spec --core build/signoff/ctia_core \
 	  --records build/records/spec --run "$(DATASHEET_RUN)" --records-run "$(RECORDS_RUN)" --readme README.md
 
@@ -89,13 +90,29 @@ SWEEP_JOBS ?= 3
 crossings: venv rtl
 	$(SIGNOFF) run sweeps/crossings.toml --only spec -j $(SWEEP_JOBS) --out build/crossings
 
-mismatch: venv rtl
+mismatch: venv rtl layout
 	$(SIGNOFF) run sweeps/mismatch.toml --only spec -j $(SWEEP_JOBS) --out build/mismatch
 
+# Wake bench at each candidate wake count (5, 8 and 10 us), each with its own build of the sequencer
+WAKE_COUNTS := 50 80 100
+.PHONY: wake-sweep
+wake-sweep: venv layout
+	for count in $(WAKE_COUNTS); do \
+	  mkdir -p $(BUILD_RTL)/wake_$$count; \
+	  $(IVERILOG) -g2012 -s dhow_seq_cosim -P dhow_seq_cosim.WAKE=$$count \
+	    -o $(BUILD_RTL)/wake_$$count/dhow_seq_cosim.vvp $(SEQ_SRC) || exit 1; \
+	done
+	$(SIGNOFF) run sweeps/wake.toml --only spec -j $(SWEEP_JOBS) --out build/wake_sweep
+
 # Long records of the real-number model and the dark output; their plots go in doc/
+# The detector record's rows miss at 50 pF by design, so its run's status is ignored;
+# meas/detector.py then fails on any run that is missing or unreadable.
+DETECTOR_RUN ?= make records run of commit $(shell git rev-parse --short HEAD)
 records: venv rtl layout
 	$(SIGNOFF) run sweeps/records.toml --only spec -j $(SWEEP_JOBS) --out build/records
 	$(PYTHON) meas/plot_records.py build/records/spec/records tt doc
+	-$(SIGNOFF) run sweeps/detector.toml --only spec -j $(SWEEP_JOBS) --out build/detector
+	$(PYTHON) meas/detector.py build/detector/spec doc/detector.png build/detector/detector.md --run "$(DETECTOR_RUN)"
 
 clean:
 	rm -rf build

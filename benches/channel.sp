@@ -5,10 +5,10 @@ dhow-ramp channel: one conversion through the sequencer
 .param csel=3
 .param vdet_v=1.0
 .param t_en=2u
-.param t_rel=17.25u                 $ reset release for t_en, from the sequencer's counts
-.param t_stop=34.2u
 .param avdd_from=0 t_avdd=1u dvdd_from=1 dvdd_to=1 t_dvdd=1u
 .include rig.inc
+.param t_rel={t_en + 0.25u + t_wake}   $ reset release: en, two synchroniser edges, the wake
+.param t_stop={t_rel + t_conv + 0.35u} $ one conversion and the next release
 
 * short steps after release: a bench-only source with corners every 2 ns
 Vstep step_n 0 pwl(0 0 {t_rel-10n} 0 {t_rel-8n} 1m {t_rel-6n} 0 {t_rel-4n} 1m {t_rel-2n} 0
@@ -32,8 +32,9 @@ Vstep step_n 0 pwl(0 0 {t_rel-10n} 0 {t_rel-8n} 1m {t_rel-6n} 0 {t_rel-4n} 1m {t
 Rstep step_n 0 1meg
 
 .save time v(xdut.out) v(vout) v(din) v(vdet) i(vmeas) i(vavdd) v(xdut.rst_h) v(xdut.top_r_h)
-+ v(xdut.top_e_h) v(held0) v(held1) v(csel_n) v(xdut.xsh.xnet.g_az) v(xdut.xsh.xnet.g_or)
-+ v(xdut.xsh.xnet.g_oe) v(xdut.xsh.xnet.g_ir) v(xdut.xsh.xnet.g_ie) v(xdut.xsh.xnet.tr) v(xdut.xsh.xnet.te)
++ v(xdut.top_e_h) v(held0) v(held1) v(csel_n) v(tint_n) v(xdut.pd_h) v(xdut.xsh.xnet.g_az)
++ v(xdut.xsh.xnet.g_or) v(xdut.xsh.xnet.g_oe) v(xdut.xsh.xnet.g_ir) v(xdut.xsh.xnet.g_ie)
++ v(xdut.xsh.xnet.tr) v(xdut.xsh.xnet.te)
 
 .tran 1n {t_stop} 0 20n uic
 
@@ -41,6 +42,6 @@ Rstep step_n 0 1meg
 run
 set wr_singlescale
 set wr_vecnames
-wrdata channel.txt v(xdut.out) v(vout) v(din) v(vdet) i(vmeas) i(vavdd) v(xdut.rst_h) v(xdut.top_r_h) v(xdut.top_e_h) v(held0) v(held1) v(csel_n) v(xdut.xsh.xnet.g_az) v(xdut.xsh.xnet.g_or) v(xdut.xsh.xnet.g_oe) v(xdut.xsh.xnet.g_ir) v(xdut.xsh.xnet.g_ie) v(xdut.xsh.xnet.tr) v(xdut.xsh.xnet.te)
+wrdata channel.txt v(xdut.out) v(vout) v(din) v(vdet) i(vmeas) i(vavdd) v(xdut.rst_h) v(xdut.top_r_h) v(xdut.top_e_h) v(held0) v(held1) v(csel_n) v(tint_n) v(xdut.pd_h) v(xdut.xsh.xnet.g_az) v(xdut.xsh.xnet.g_or) v(xdut.xsh.xnet.g_oe) v(xdut.xsh.xnet.g_ir) v(xdut.xsh.xnet.g_ie) v(xdut.xsh.xnet.tr) v(xdut.xsh.xnet.te)
 .endc
 .end

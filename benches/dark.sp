@@ -7,9 +7,9 @@ dhow-ramp dark pedestal: one conversion without photocurrent
 .param csel=0
 .param vdet_v=1.0
 .param t_en=2u
-.param t_stop=34.2u
 .param avdd_from=0 t_avdd=1u dvdd_from=1 dvdd_to=1 t_dvdd=1u
 .include rig.inc
+.param t_stop={t_en + 0.6u + t_wake + t_conv}   $ the wake, then one conversion
 .param iph=0
 
 .save time v(vout) i(vmeas) v(xdut.rst_h) v(xdut.top_r_h) v(xdut.top_e_h) v(held0) v(held1)

@@ -16,8 +16,13 @@
 * solver, and these decks run no .noise, which KLU would break.
 .options klu
 
+* the sequencer's wake count (dhow_seq's WAKE); wake_sweep picks another build for the wake sweep
+.param wake_clocks=80
+.param wake_sweep=0
+.param t_wake={0.1u*(wake_sweep > 0 ? wake_sweep : wake_clocks)}
+
 .param cf_nom={0.25p*pow(2, csel)}
-.param iph={1.2*cf_nom/10u}         $ full scale in the 10 us ramp
+.param iph={1.2*cf_nom/t_ramp}      $ full scale at the end sample
 
 * supplies, each through its source resistance
 Vavdd avdd_s 0 pwl(0 {avdd_from} {t_avdd} {vdd})
@@ -36,7 +41,8 @@ Vdet vdet_s 0 pwl(0 {vdet_v*avdd_from/vdd} {t_avdd} {vdet_v})    $ comes up with
 Rdet vdet_s vdet 1k
 Cdet_dec vdet 0 100p
 Iph vdet_s pd_a pwl(0 0 {t_avdd} {iph})
-Cpd vdet_s pd_a 2p
+.param cdet=2p                      $ photodiode capacitance; the detector record sweeps it
+Cpd vdet_s pd_a {cdet}
 Rpd vdet_s pd_a 1g
 Vmeas pd_a din 0
 
@@ -55,8 +61,19 @@ Rcs1 cs1_s csel1 1k
 Vcsel csel_n 0 {csel}
 Rcsel csel_n 0 1meg
 
+* integration-time setting, static like csel; tint_n is the bench-only marker
+.param tint=0
+.param t_ramp={0.1u*(3 + 97*pow(2, tint))}   $ reset release to end sample, dhow_seq's count
+.param t_conv={t_ramp + 6.6u}                $ one conversion: 66 clocks after the end sample
+Vti0 ti0_s 0 pwl(0 0 100n {dvdd*(tint - 2*floor(tint/2))})
+Rti0 ti0_s tint0 1k
+Vti1 ti1_s 0 pwl(0 0 100n {dvdd*floor(tint/2)})
+Rti1 ti1_s tint1 1k
+Vtint tint_n 0 {tint}
+Rtint tint_n 0 1meg
+
 * sequencer through d_cosim and standard-cell buffers
-Xseq clk rst_n en dvdd 0 s_pd s_rst s_drst s_top_r s_in_r s_out_r s_top_e s_in_e s_out_e s_az
+Xseq clk rst_n en tint1 tint0 dvdd 0 s_pd s_rst s_drst s_top_r s_in_r s_out_r s_top_e s_in_e s_out_e s_az
 + held0 held1 seq_drive
 
 * the macro, vout into 10 pF

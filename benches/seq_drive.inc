@@ -4,19 +4,34 @@
 * Needs .param dvdd and the sg13g2_stdcell netlist in the deck, and
 * build/rtl/dhow_seq_cosim.vvp from make rtl.
 
-.subckt seq_drive clk rst_n en dvdd vss pd rst drst top_r in_r out_r top_e in_e out_e az held0 held1
+.subckt seq_drive clk rst_n en tint1 tint0 dvdd vss pd rst drst top_r in_r out_r top_e in_e out_e az
++ held0 held1
 
 * inputs at half the core supply
 * One threshold for both levels: a gap would give unknown states, and
 * an unknown clock counts as two rising edges in Verilog.
-Ain [%vd(clk vss) %vd(rst_n vss) %vd(en vss)] [d_clk d_rst_n d_en] seq_in
+Ain [%vd(clk vss) %vd(rst_n vss) %vd(en vss) %vd(tint1 vss) %vd(tint0 vss)]
++    [d_clk d_rst_n d_en d_tint1 d_tint0] seq_in
 .model seq_in adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=10p fall_delay=10p
 
 * sequencer, one input and one output vector (msb first)
-Aseq [d_clk d_rst_n d_en]
+Aseq [d_clk d_rst_n d_en d_tint1 d_tint0]
 +    [d_pd d_rst d_drst d_top_r d_in_r d_out_r d_top_e d_in_e d_out_e d_az d_held1 d_held0] seq_logic
+* The wake sweep (sweeps/wake.toml) sets wake_sweep to a candidate count and runs that build;
+* every other run (wake_sweep 0) runs the product's.
+.if (wake_sweep == 50)
+.model seq_logic d_cosim simulation="ivlng" delay=300p
++ sim_args=["$ROOT/build/rtl/wake_50/dhow_seq_cosim.vvp"]
+.elseif (wake_sweep == 80)
+.model seq_logic d_cosim simulation="ivlng" delay=300p
++ sim_args=["$ROOT/build/rtl/wake_80/dhow_seq_cosim.vvp"]
+.elseif (wake_sweep == 100)
+.model seq_logic d_cosim simulation="ivlng" delay=300p
++ sim_args=["$ROOT/build/rtl/wake_100/dhow_seq_cosim.vvp"]
+.else
 .model seq_logic d_cosim simulation="ivlng" delay=300p
 + sim_args=["$ROOT/build/rtl/dhow_seq_cosim.vvp"]
+.endif
 
 * back to voltage at the buffer inputs
 Aout [d_pd d_rst d_drst d_top_r d_in_r d_out_r d_top_e d_in_e d_out_e d_az d_held1 d_held0]

@@ -6,9 +6,9 @@ dhow-ramp wake-up: en rising, three conversions at full scale
 .param csel=0
 .param vdet_v=1.0
 .param t_en=2u
-.param t_stop=67.4u
 .param avdd_from=0 t_avdd=1u dvdd_from=1 dvdd_to=1 t_dvdd=1u
 .include rig.inc
+.param t_stop={t_en + 0.6u + t_wake + 3*t_conv}   $ three conversions after the wake
 
 .save time v(xdut.out) v(vout) v(din) v(vdet) i(vmeas) i(vavdd) v(xdut.rst_h) v(xdut.top_r_h)
 + v(xdut.top_e_h) v(held0) v(held1) v(csel_n) v(xdut.pd_h)

@@ -25,7 +25,6 @@ from meas.wavefile import MeasureError, read_table  # noqa: E402
 
 CONTROLS = [("v(xdut.rst_h)", "rst"), ("v(xdut.top_r_h)", "top_r"), ("v(xdut.top_e_h)", "top_e")]
 HELD = [("v(held0)", "held[0]"), ("v(held1)", "held[1]")]
-WAKE = 150              # clocks, dhow_seq's pd release to reset release
 BEFORE = 0.5e-6         # s, shown before the pd release
 AFTER = 0.3e-6          # s, shown after held[1] falls
 
@@ -56,7 +55,7 @@ def main(path, target, run):
     supply = float(max(table["v(xdut.rst_h)"]))
     logic = float(max(table["v(held0)"]))
 
-    wake = reads.release - WAKE * conversion.PERIOD
+    wake = reads.release - conversion.WAKE * conversion.PERIOD
     reset_read = ramp.first_crossing(time, table["v(held0)"], logic / 2, +1, reads.end_sample, "held[0] rise")
     end_read = ramp.first_crossing(time, table["v(held1)"], logic / 2, +1, reset_read, "held[1] rise")
     end_held = ramp.first_crossing(time, table["v(held1)"], logic / 2, -1, end_read, "held[1] fall")

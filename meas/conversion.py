@@ -9,7 +9,8 @@ the supply, so the reset switch is open and the ramp has begun; the reset and en
 where top_r and top_e fall through half the supply after it. The read levels are vout
 at the rising edges of held[0] and held[1], where the MCU would take them. The input charge is
 the current into din integrated between the two sampling instants, which is what the sampled
-difference holds."""
+difference holds. The supply current is averaged from the release to the next one, wherever the
+integration-time setting puts it."""
 
 import dataclasses
 
@@ -22,7 +23,12 @@ READ_COLUMNS = ["time", "v(vout)", "v(xdut.rst_h)", "v(xdut.top_r_h)", "v(xdut.t
 COLUMNS = READ_COLUMNS + ["v(xdut.out)", "v(din)", "v(vdet)", "i(vmeas)", "i(vavdd)", "v(csel_n)"]
 UNIT_CF = 0.25e-12      # F, csel 0
 PERIOD = 100e-9         # s, clk
-CONVERSION = 166        # clocks, the sequencer's period
+
+# dhow_seq's counts in clocks; WAKE must equal benches/rig.inc's wake_clocks
+WAKE = 80               # pd release to reset release
+RESET_SAMPLE = 3        # reset release to the reset sample
+WINDOW = 97             # reset sample to the end sample at tint 0
+READS = 66              # end sample to the next reset release
 
 
 @dataclasses.dataclass
@@ -49,13 +55,39 @@ class Conversion:
     debias_mv: float
     i_avdd_ua: float
     out_min_v: float
+    next_release: float
+
+
+def end_sample_clocks(tint):
+    """Clocks from reset release to the end sample at an integration-time setting."""
+    if tint not in (0, 1, 2, 3):
+        raise MeasureError(f"tint {tint!r} is not a setting of 0 to 3")
+    return RESET_SAMPLE + WINDOW * 2 ** tint
+
+
+def period_clocks(tint):
+    """Clocks from one reset release to the next at an integration-time setting."""
+    return end_sample_clocks(tint) + READS
+
+
+def marker(table, name):
+    values = np.unique(np.round(table[f"v({name}_n)"]))
+    if values.size != 1 or values[0] not in (0, 1, 2, 3):
+        raise MeasureError(f"{name} marker reads {values}, not one setting of 0 to 3")
+    return int(values[0])
 
 
 def setting(table):
-    values = np.unique(np.round(table["v(csel_n)"]))
-    if values.size != 1 or values[0] not in (0, 1, 2, 3):
-        raise MeasureError(f"csel marker reads {values}, not one setting of 0 to 3")
-    return int(values[0])
+    return marker(table, "csel")
+
+
+def check_window(result, tint):
+    """The sampling window of a conversion against the setting's 97 x 2^tint clocks."""
+    want = WINDOW * 2 ** tint * PERIOD
+    window = result.end_sample - result.reset_sample
+    if abs(window - want) > PERIOD / 2:
+        raise MeasureError(f"samples {1e6 * window:.4g} us apart, tint {tint} gives {1e6 * want:.4g} us")
+    return window
 
 
 def reads(table, after=0.0):
@@ -89,9 +121,12 @@ def analyse(path, after=0.0):
     slope, _, residual = ramp.line_fit(time, out, release, end_sample)
     inl = 100.0 * float(np.max(np.abs(residual))) / ramp.FULL_SCALE
 
-    stop = release + CONVERSION * PERIOD
-    if stop > time[-1]:
-        raise MeasureError(f"the run ends at {time[-1]:.4g} s, before the conversion does at {stop:.4g} s")
+    # the next release, READS clocks after the end sample; a run that stops before it fails
+    stop = ramp.first_crossing(time, table["v(xdut.rst_h)"], 0.1 * float(np.max(table["v(xdut.rst_h)"])), -1,
+                               end_sample, "next reset release")
+    if abs(stop - end_sample - READS * PERIOD) > PERIOD / 2:
+        raise MeasureError(f"next release {1e6 * (stop - end_sample):.4g} us after the end sample, "
+                           f"not {READS} clocks")
     supply_current = -ramp.charge(time, table["i(vavdd)"], release, stop) / (stop - release)
     _, window = ramp.uniform(time, out, release, end_sample)
 
@@ -100,4 +135,4 @@ def analyse(path, after=0.0):
         reset_level=reset_level, end_level=end_level, charge=charge, capacitance=capacitance,
         slope=slope, inl_pct=inl, gain=ramp.gain(reset_level, end_level, charge, capacitance),
         debias_mv=ramp.debias_mv(time, table["v(din)"], table["v(vdet)"], release, end_sample),
-        i_avdd_ua=1e6 * supply_current, out_min_v=float(np.min(window)))
+        i_avdd_ua=1e6 * supply_current, out_min_v=float(np.min(window)), next_release=stop)

@@ -4,10 +4,10 @@
 """Command bench of the real-number model. At the corner and setting that signoff sets, it
 simulates the CTIA core and the S/H in short block runs (benches/model_ctia.sp,
 benches/model_sh.sp), reads the model's parameters from them, runs the model with the
-sequencer in Icarus through one full-scale conversion, runs the transistor channel's own
-conversion (benches/channel.sp), and prints end_err_pct: the difference of the model's
-reset-minus-end read from the transistors', in % of 1.2 V. Any failed simulation or
-measurement exits non-zero.
+sequencer in Icarus through one full-scale conversion at tint 0, runs the transistor channel's
+own conversion (benches/channel.sp, at its default tint 0), and prints end_err_pct: the
+difference of the model's reset-minus-end read from the transistors', in % of 1.2 V. Any failed
+simulation or measurement exits non-zero.
 
 Run from the project's root with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
 SIGNOFF_CSEL set, as signoff does."""
@@ -30,9 +30,12 @@ LEAF_FILES = {"ctia_amp.spice", "ctia_net.spice", "ctia_core.spice", "sh_amp.spi
               "bias_gen.spice", "dvdd_ok.spice", "lvlshift.spice"}
 MODEL_SOURCES = ["rtl/dhow_seq.sv", "model/dhow_ramp_rnm.sv", "model/dhow_ramp_tb.sv"]
 UNIT_CF = 0.25e-12          # F, csel 0
+CLOCK_NS = 1e9 * conversion.PERIOD
 EN_RISE_NS = 2001.0         # the channel bench's en crossing half of dvdd
 AVDD_RAMP_NS = 1000.0       # the channel bench's supply and photocurrent ramp
-RUN_US = 34.2               # the channel bench's stop time
+# The channel bench's first reset release: the two synchroniser edges and pd release fall on the
+# clock edges at 2.05, 2.15 and 2.25 us, then the wake (conversion.WAKE, rig.inc's wake_clocks).
+FIRST_RELEASE_NS = 2250.0 + conversion.WAKE * CLOCK_NS
 SH_LEVEL_STEP = 0.3         # V, copy b's reset level below copy a's
 SIM_TIMEOUT = 1800          # s, one ngspice or Icarus run
 
@@ -114,13 +117,18 @@ def overrides(parameters, setting):
     return ",".join(f".{names.get(name, name)}({value:.9e})" for name, value in parameters.items())
 
 
-def stimulus_channel(current):
+def run_us(tint=0):
+    """The channel bench's stop time (us): one conversion and 350 ns past the next release."""
+    return (FIRST_RELEASE_NS + conversion.period_clocks(tint) * CLOCK_NS + 350.0) / 1000.0
+
+
+def stimulus_channel(current, tint=0):
     """The channel bench's input: photocurrent ramped with the supply, en at 2 us."""
     return [(0.0, 0.0, 0), (AVDD_RAMP_NS, current, 0), (EN_RISE_NS, current, 1),
-            (RUN_US * 1000.0, current, 1)]
+            (run_us(tint) * 1000.0, current, 1)]
 
 
-def run_model(parameters, setting, points, stop_us, folder, name="model"):
+def run_model(parameters, setting, points, stop_us, folder, name="model", tint=0):
     """Runs the sequencer with the model on a stimulus; returns each conversion's reads."""
     folder = Path(folder)
     stimulus = folder / f"{name}_stimulus.txt"
@@ -131,7 +139,8 @@ def run_model(parameters, setting, points, stop_us, folder, name="model"):
                     *[str(ROOT / source) for source in MODEL_SOURCES]],
                    check=True, timeout=SIM_TIMEOUT, capture_output=True)
     result = subprocess.run(["vvp", "-n", str(binary), f"+stimulus={stimulus}", f"+csel={setting}",
-                             f"+stop_us={stop_us}"], capture_output=True, text=True, timeout=SIM_TIMEOUT)
+                             f"+tint={tint}", f"+stop_us={stop_us}"], capture_output=True, text=True,
+                            timeout=SIM_TIMEOUT)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "conversions" not in result.stdout:
         raise SimulationError(f"model run {name}: exit {result.returncode}, {result.stderr.strip()[:200]}")
@@ -188,7 +197,7 @@ def main():
 
     parameters = block_parameters(folder, header, netlist, setting)
     (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
-    reads = run_model(parameters, setting, stimulus_channel(current), RUN_US, folder)
+    reads = run_model(parameters, setting, stimulus_channel(current), run_us(), folder)
     if not reads:
         raise MeasureError("the model made no conversion")
     model = reads[0][1] - reads[0][2]

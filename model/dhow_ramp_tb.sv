@@ -8,9 +8,10 @@
 // "read <n> <reset_time_ns> <reset_level_v> <end_level_v> <charge_c>", the levels taken at
 // the rising edges of held[0] and held[1] and the charge integrated between the two sampling
 // instants (top_r falling, then top_e falling). Model parameters come in by the macro
-// RNM_PARAMS, an override list, else the model's defaults hold.
+// RNM_PARAMS, an override list, else the model's defaults hold. tint goes to the sequencer
+// only: the integration time changes no parameter of the analog.
 //
-//   +stimulus=<file>  +csel=<0..3>  +stop_us=<time>
+//   +stimulus=<file>  +csel=<0..3>  +tint=<0..3>  +stop_us=<time>
 module dhow_ramp_tb;
 
   localparam real VDD   = 3.3;
@@ -20,12 +21,13 @@ module dhow_ramp_tb;
 
   logic clk = 1'b0, rst_n = 1'b1, en = 1'b0;
   logic csel0, csel1;
+  logic [1:0] tint;
   logic pd, rst, drst, top_r, in_r, out_r, top_e, in_e, out_e, az;
   logic [1:0] held;
   real  i_din = 0.0, vout, v_ctia;
 
   dhow_seq sequencer (
-    .clk, .rst_n, .en, .pd, .rst, .drst, .top_r, .in_r, .out_r, .top_e, .in_e, .out_e, .az, .held
+    .clk, .rst_n, .en, .tint, .pd, .rst, .drst, .top_r, .in_r, .out_r, .top_e, .in_e, .out_e, .az, .held
   );
 
 `ifdef RNM_PARAMS
@@ -53,6 +55,7 @@ module dhow_ramp_tb;
   int     point_en[MAX_POINTS];
   int     points;
   int     setting;
+  int     time_setting;
   real    stop_us;
   string  path;
 
@@ -60,8 +63,11 @@ module dhow_ramp_tb;
     int fd, code;
     if (!$value$plusargs("stimulus=%s", path)) $fatal(1, "no +stimulus file");
     if (!$value$plusargs("csel=%d", setting) || setting < 0 || setting > 3) $fatal(1, "no +csel of 0 to 3");
+    if (!$value$plusargs("tint=%d", time_setting) || time_setting < 0 || time_setting > 3)
+      $fatal(1, "no +tint of 0 to 3");
     if (!$value$plusargs("stop_us=%f", stop_us)) $fatal(1, "no +stop_us");
     {csel1, csel0} = 2'(setting);
+    tint = 2'(time_setting);
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "cannot open %s", path);
     points = 0;

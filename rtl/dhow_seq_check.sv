@@ -183,22 +183,37 @@ module dhow_seq_check #(
   input logic        clk,
   input logic        rst_n,
   input logic        en,
+  input logic [1:0]  tint,
   input logic [11:0] outs
 );
   import dhow_seq_bits::*;
 
   // Clock counts, from the timing table
   localparam int SYNC_EDGES = 2;                 // two-flop synchroniser
-  localparam int WAKE       = 150;               // pd release to reset release
-  localparam int PERIOD     = 166;               // reset release to the next
+  localparam int WAKE       = 80;                // pd release to reset release
+  localparam int SAMPLE_GAP = 97;                // reset sample to end sample at tint 0
+  localparam int TAIL       = 66;                // end sample to the next release
   localparam int READ       = 20;                // capacitor flipped onto vout
   localparam int HELD       = 10;                // held, last clocks of a read
   localparam int PD_EDGE    = SYNC_EDGES + 1;    // pd release, edges after en and rst_n rise
   localparam int T0_EDGE    = PD_EDGE + WAKE;    // first reset release
+  localparam int MAX_PERIOD = 3 + 8 * SAMPLE_GAP + TAIL;
 
-  localparam int WAKE_PHASE = 0;
-  localparam int CONV_PHASE = 1;
-  localparam int MAX_EVENTS = 64;
+  // Reset sample to end sample, end sample and period, by tint
+  function automatic int window(input int t);
+    return SAMPLE_GAP * (2 ** t);
+  endfunction
+
+  function automatic int end_edge(input int t);
+    return 3 + window(t);
+  endfunction
+
+  function automatic int period(input int t);
+    return end_edge(t) + TAIL;
+  endfunction
+
+  localparam int WAKE_PHASE = 4;                 // phases 0 to 3: a conversion at that tint
+  localparam int MAX_EVENTS = 160;
 
   int failures = 0;
 
@@ -216,7 +231,7 @@ module dhow_seq_check #(
   int          event_bit  [MAX_EVENTS];
   logic        event_value[MAX_EVENTS];
   logic [11:0] wake_level [WAKE];
-  logic [11:0] conv_level [PERIOD];
+  logic [11:0] conv_level [4][MAX_PERIOD];
 
   task automatic at(input int phase, input int count, input int b, input logic value);
     event_phase[events] = phase;
@@ -241,35 +256,39 @@ module dhow_seq_check #(
     at(WAKE_PHASE,   3, TOP_R, 1'b1);
     at(WAKE_PHASE,   4, IN_R,  1'b1);
 
-    // conversion, counts from reset release t0
-    at(CONV_PHASE,   0, RST,   1'b0);
-    at(CONV_PHASE,   0, DRST,  1'b0);
-    at(CONV_PHASE,   3, TOP_R, 1'b0);
-    at(CONV_PHASE,   4, IN_R,  1'b0);
-    at(CONV_PHASE, 100, TOP_E, 1'b0);
-    at(CONV_PHASE, 101, IN_E,  1'b0);
-    at(CONV_PHASE, 102, RST,   1'b1);
-    at(CONV_PHASE, 102, DRST,  1'b1);
-    at(CONV_PHASE, 103, AZ,    1'b0);
-    at(CONV_PHASE, 104, OUT_R, 1'b1);
-    at(CONV_PHASE, 105, TOP_R, 1'b1);
-    at(CONV_PHASE, 115, HELD0, 1'b1);
-    at(CONV_PHASE, 125, TOP_R, 1'b0);
-    at(CONV_PHASE, 125, HELD0, 1'b0);
-    at(CONV_PHASE, 126, OUT_R, 1'b0);
-    at(CONV_PHASE, 127, AZ,    1'b1);
-    at(CONV_PHASE, 137, AZ,    1'b0);
-    at(CONV_PHASE, 138, OUT_E, 1'b1);
-    at(CONV_PHASE, 139, TOP_E, 1'b1);
-    at(CONV_PHASE, 149, HELD1, 1'b1);
-    at(CONV_PHASE, 159, TOP_E, 1'b0);
-    at(CONV_PHASE, 159, HELD1, 1'b0);
-    at(CONV_PHASE, 160, OUT_E, 1'b0);
-    at(CONV_PHASE, 161, AZ,    1'b1);
-    at(CONV_PHASE, 162, TOP_E, 1'b1);
-    at(CONV_PHASE, 163, IN_E,  1'b1);
-    at(CONV_PHASE, 164, TOP_R, 1'b1);
-    at(CONV_PHASE, 165, IN_R,  1'b1);
+    // conversion at each tint, counts from reset release t0, E the end sample
+    for (int t = 0; t < 4; t++) begin
+      int e;
+      e = end_edge(t);
+      at(t,      0, RST,   1'b0);
+      at(t,      0, DRST,  1'b0);
+      at(t,      3, TOP_R, 1'b0);
+      at(t,      4, IN_R,  1'b0);
+      at(t, e +  0, TOP_E, 1'b0);
+      at(t, e +  1, IN_E,  1'b0);
+      at(t, e +  2, RST,   1'b1);
+      at(t, e +  2, DRST,  1'b1);
+      at(t, e +  3, AZ,    1'b0);
+      at(t, e +  4, OUT_R, 1'b1);
+      at(t, e +  5, TOP_R, 1'b1);
+      at(t, e + 15, HELD0, 1'b1);
+      at(t, e + 25, TOP_R, 1'b0);
+      at(t, e + 25, HELD0, 1'b0);
+      at(t, e + 26, OUT_R, 1'b0);
+      at(t, e + 27, AZ,    1'b1);
+      at(t, e + 37, AZ,    1'b0);
+      at(t, e + 38, OUT_E, 1'b1);
+      at(t, e + 39, TOP_E, 1'b1);
+      at(t, e + 49, HELD1, 1'b1);
+      at(t, e + 59, TOP_E, 1'b0);
+      at(t, e + 59, HELD1, 1'b0);
+      at(t, e + 60, OUT_E, 1'b0);
+      at(t, e + 61, AZ,    1'b1);
+      at(t, e + 62, TOP_E, 1'b1);
+      at(t, e + 63, IN_E,  1'b1);
+      at(t, e + 64, TOP_R, 1'b1);
+      at(t, e + 65, IN_R,  1'b1);
+    end
 
     // Levels after each edge
     level = SAFE;
@@ -277,37 +296,43 @@ module dhow_seq_check #(
       apply(WAKE_PHASE, n, level);
       wake_level[n] = level;
     end
-    for (int n = 0; n < PERIOD; n++) begin
-      apply(CONV_PHASE, n, level);
-      conv_level[n] = level;
-    end
+    for (int t = 0; t < 4; t++) begin
+      level = wake_level[WAKE - 1];
+      for (int n = 0; n < period(t); n++) begin
+        apply(t, n, level);
+        conv_level[t][n] = level;
+      end
 
-    // A period must end where the wake ended
-    if (conv_level[PERIOD - 1] !== wake_level[WAKE - 1])
-      fail($sformatf("timing table does not close: %b after a period, %b after the wake",
-                     conv_level[PERIOD - 1], wake_level[WAKE - 1]));
+      // A period must end where the wake ended
+      if (conv_level[t][period(t) - 1] !== wake_level[WAKE - 1])
+        fail($sformatf("timing table does not close at tint %0d: %b after a period, %b after the wake",
+                       t, conv_level[t][period(t) - 1], wake_level[WAKE - 1]));
+    end
   end
 
   // ------------------------------------------------------------
   // Position in the sequence
   // ------------------------------------------------------------
+  // tint is taken at each reset release edge and holds for that conversion.
   wire  arst_n = en & rst_n;
   logic armed  = 1'b0;
   int   release_edges = 0;         // clock edges since en and rst_n both went high
   int   edge_index    = 0;
   real  t_edge        = -1.0;
+  int   conv_base     = -1;        // release edge of the conversion under way
+  int   conv_index    = -1;        // its number since en and rst_n went high
+  int   conv_tint     = 0;         // the tint taken at its release
 
   function automatic logic [11:0] expected();
     if (arst_n !== 1'b1 || release_edges < PD_EDGE) return SAFE;
     if (release_edges < T0_EDGE) return wake_level[release_edges - PD_EDGE];
-    return conv_level[(release_edges - T0_EDGE) % PERIOD];
+    return conv_level[conv_tint][release_edges - conv_base];
   endfunction
 
   function automatic string frame();
     if (release_edges < PD_EDGE) return $sformatf("release edge %0d", release_edges);
     if (release_edges < T0_EDGE) return $sformatf("wake W+%0d", release_edges - PD_EDGE);
-    return $sformatf("conversion %0d t0+%0d", (release_edges - T0_EDGE) / PERIOD,
-                     (release_edges - T0_EDGE) % PERIOD);
+    return $sformatf("conversion %0d at tint %0d t0+%0d", conv_index, conv_tint, release_edges - conv_base);
   endfunction
 
   function automatic string position();
@@ -330,6 +355,9 @@ module dhow_seq_check #(
   int releases       = 0;
   int conversions    = 0;          // end reads reached (held[1] edge)
   int reads_due      = 0;
+  int window_checks [4];           // reset-to-end windows measured, by tint
+  int window_failures = 0;
+  int started_by_tint[4];          // conversions begun, by tint
 
   // ------------------------------------------------------------
   // Asynchronous entry and release
@@ -356,6 +384,8 @@ module dhow_seq_check #(
       end
       high          = 1'b0;
       release_edges = 0;
+      conv_base     = -1;
+      conv_index    = -1;
       armed         = 1'b1;
       #0.001;
       if (outs !== SAFE)
@@ -379,12 +409,26 @@ module dhow_seq_check #(
   logic [11:0] want;
   logic [11:0] last = 'x;         // outputs at the last change or edge
 
+  logic [1:0] edge_tint;
+
   always @(posedge clk) begin
     edge_index++;
-    t_edge = $realtime;
-    if (arst_n === 1'b1) release_edges++;
-    if (arst_n === 1'b1 && release_edges >= T0_EDGE && (release_edges - T0_EDGE) % PERIOD == 149)
-      reads_due++;
+    t_edge    = $realtime;
+    edge_tint = tint;
+    if (arst_n === 1'b1) begin
+      release_edges++;
+      if (release_edges == T0_EDGE || (conv_base >= 0 && release_edges == conv_base + period(conv_tint))) begin
+        if ($isunknown(tint)) begin
+          fail($sformatf("tint is %b at a reset release", tint));
+          conv_tint = 0;
+        end else
+          conv_tint = int'(tint);
+        conv_base = release_edges;
+        conv_index++;
+        started_by_tint[conv_tint]++;
+      end
+      if (conv_base >= 0 && release_edges - conv_base == end_edge(conv_tint) + 49) reads_due++;
+    end
     #1;
     if (armed) begin
       level_checks++;
@@ -402,7 +446,7 @@ module dhow_seq_check #(
   // Every output change
   // ------------------------------------------------------------
   logic [1:0]  read_now, read_was;
-  int          pd_edge = -1, t0_edge = -1;
+  int          pd_edge = -1, t0_edge = -1, t0_tint = 0, reset_sample_edge = -1;
   int          read_start[2];
   string       read_name [2] = '{"reset", "end"};
   int          held_rise [2];
@@ -424,6 +468,7 @@ module dhow_seq_check #(
           fail($sformatf("outputs %b while en or rst_n is low, not the safe levels", outs));
         pd_edge = -1;
         t0_edge = -1;
+        reset_sample_edge = -1;
         read_start[0] = -1;
         read_start[1] = -1;
         held_rise[0]  = -1;
@@ -458,11 +503,30 @@ module dhow_seq_check #(
           fail($sformatf("reset released %0d clocks after pd, the wake is %0d", edge_index - pd_edge, WAKE));
       end else begin
         period_checks++;
-        if (edge_index - t0_edge != PERIOD)
-          fail($sformatf("reset released %0d clocks after the previous release, the period is %0d",
-                         edge_index - t0_edge, PERIOD));
+        if (edge_index - t0_edge != period(t0_tint))
+          fail($sformatf("reset released %0d clocks after the previous release, the period at tint %0d is %0d",
+                         edge_index - t0_edge, t0_tint, period(t0_tint)));
       end
-      t0_edge = edge_index;
+      t0_edge           = edge_index;
+      t0_tint           = $isunknown(edge_tint) ? 0 : int'(edge_tint);
+      reset_sample_edge = -1;
+    end
+
+    // Reset sample to end sample, at the tint taken at the release
+    if (last[TOP_R] === 1'b1 && outs[TOP_R] === 1'b0 && last[IN_R] === 1'b1 && t0_edge >= 0)
+      reset_sample_edge = edge_index;
+    if (last[TOP_E] === 1'b1 && outs[TOP_E] === 1'b0 && last[IN_E] === 1'b1 && t0_edge >= 0) begin
+      if (reset_sample_edge < 0)
+        fail("end sample without a reset sample after the release");
+      else begin
+        window_checks[t0_tint]++;
+        if (edge_index - reset_sample_edge != window(t0_tint)) begin
+          window_failures++;
+          fail($sformatf("end sample %0d clocks after the reset sample, the window at tint %0d is %0d",
+                         edge_index - reset_sample_edge, t0_tint, window(t0_tint)));
+        end
+      end
+      reset_sample_edge = -1;
     end
 
     read_now = {outs[OUT_E] === 1'b1 && outs[TOP_E] === 1'b1, outs[OUT_R] === 1'b1 && outs[TOP_R] === 1'b1};
@@ -510,6 +574,9 @@ module dhow_seq_check #(
              NAME, level_checks, changes_seen, releases);
     $display("count %s intervals: %0d pd releases, %0d wakes, %0d periods", NAME, pd_checks,
              wake_checks, period_checks);
+    $display("count %s tint: conversions begun at tint 0 1 2 3: %0d %0d %0d %0d, windows measured %0d %0d %0d %0d",
+             NAME, started_by_tint[0], started_by_tint[1], started_by_tint[2], started_by_tint[3],
+             window_checks[0], window_checks[1], window_checks[2], window_checks[3]);
     $display("count %s reads: %0d reset reads, %0d end reads, %0d held[0] and %0d held[1] pulses, %0d held evaluations",
              NAME, read_checks[0], read_checks[1], held_checks[0], held_checks[1], held_evals);
     $display("count %s safe: %0d en drops (power-down %0d, wake %0d, conversion %0d), %0d rst_n drops (power-down %0d, wake %0d, conversion %0d), %0d safe samples",
@@ -528,7 +595,7 @@ endmodule
 module dhow_seq_read_check #(
   parameter NAME = "read",
   parameter real FULL_SCALE = 1.2,     // V
-  parameter real RAMP       = 10e-6,   // s, full-scale ramp
+  parameter real RAMP       = 10e-6,   // s, full-scale ramp at tint 0, release to end sample
   parameter real TOLERANCE  = 1.2e-3   // V, 0.1% of full scale
 ) (
   input logic       pd,
@@ -540,19 +607,22 @@ module dhow_seq_read_check #(
   input logic       az,
   input logic [1:0] held,
   input logic [1:0] csel,
+  input logic [1:0] tint,
   input real        i_din,             // A, drawn from din
+  input real        leak,              // A, the model's leakage into din, integrated with i_din
   input real        vout,              // V
   input real        cf,                // F, feedback capacitance of the setting
   input real        gain,              // V/V, end read's gain
   input real        offset             // V, reset read's offset less the end read's
 );
-  // The reads' gain difference times the reset level, and leakage into din, are left to
-  // the tolerance (0.3 mV and 0.1 mV at csel 0 with the typical corner's model).
+  // The reads' gain difference times the reset level is left to the tolerance (0.3 mV at
+  // csel 0 with the typical corner's model); leakage grows with the window, so it is counted.
   import dhow_seq_bits::*;
 
   int failures = 0;
   int checked  = 0;
   int by_setting[4];
+  int by_tint[4];
   real worst   = 0.0;
 
   task automatic fail(input string what);
@@ -567,26 +637,32 @@ module dhow_seq_read_check #(
     return q + i_last * ($realtime - t_last) * 1e-9;
   endfunction
 
-  always @(i_din) begin
+  always @(i_din or leak) begin
     q      = charge();
     t_last = $realtime;
-    i_last = i_din;
+    i_last = i_din + leak;
   end
 
   // Samples and reads, each tagged with its conversion
   int   conversion = 0;
   int   reset_tag = -1, end_tag = -1, level_tag = -1;
   real  q_reset, q_end, cf_window, v_reset, fraction;
-  logic [1:0] csel_window;
+  logic [1:0] csel_window, tint_window, tint_release;
 
-  always @(negedge rst) if (pd === 1'b0) conversion++;
+  // tint as the sequencer takes it, at the release
+  always @(negedge rst) if (pd === 1'b0) begin
+    conversion++;
+    tint_release = tint;
+  end
 
   always @(negedge top_r) if (in_r === 1'b1 && az === 1'b1) begin
     reset_tag   = conversion;
     q_reset     = charge();
     cf_window   = cf;
     csel_window = csel;
-    fraction    = i_din * RAMP / (FULL_SCALE * cf);
+    tint_window = tint_release;
+    fraction    = $isunknown(tint_window) ? 0.0
+                  : i_din * RAMP * (3.0 + 97.0 * 2 ** tint_window) / 100.0 / (FULL_SCALE * cf);
   end
 
   always @(negedge top_e) if (in_e === 1'b1 && az === 1'b1 && reset_tag == conversion) begin
@@ -610,18 +686,20 @@ module dhow_seq_read_check #(
       diff  = v_reset - vout;
       want  = gain * (q_end - q_reset) / cf_window + offset;
       if (!$isunknown(csel_window)) by_setting[csel_window]++;
+      if (!$isunknown(tint_window)) by_tint[tint_window]++;
       error = diff > want ? diff - want : want - diff;
       if (error > worst) worst = error;
-      $display("read %s conversion %0d csel %0d at %0.0f%% of full scale: reset %.6f V, end %.6f V, difference %.6f V, charge over Cf %.6f V",
-               NAME, conversion, csel_window, 100.0 * fraction, v_reset, vout, diff, want);
+      $display("read %s conversion %0d csel %0d tint %0d at %0.0f%% of full scale: reset %.6f V, end %.6f V, difference %.6f V, charge over Cf %.6f V",
+               NAME, conversion, csel_window, tint_window, 100.0 * fraction, v_reset, vout, diff, want);
       if (error > TOLERANCE)
         fail($sformatf("csel %0d: read difference %.6f V, charge over Cf gives %.6f V", csel_window, diff, want));
     end
   end
 
   task report;
-    $display("count %s: %0d end reads checked (csel 0 %0d, 1 %0d, 2 %0d, 3 %0d), worst error %.3e V, %0d failures",
-             NAME, checked, by_setting[0], by_setting[1], by_setting[2], by_setting[3], worst, failures);
+    $display("count %s: %0d end reads checked (csel 0 %0d, 1 %0d, 2 %0d, 3 %0d; tint 0 %0d, 1 %0d, 2 %0d, 3 %0d), worst error %.3e V, %0d failures",
+             NAME, checked, by_setting[0], by_setting[1], by_setting[2], by_setting[3],
+             by_tint[0], by_tint[1], by_tint[2], by_tint[3], worst, failures);
   endtask
 
 endmodule

@@ -12,29 +12,33 @@ module dhow_seq_start #(
   parameter real EN_LOW_AT   = -1.0,   // ns, negative for never
   parameter real RST_LOW_AT  = -1.0,
   parameter real RST_HIGH_AT = -1.0,
-  parameter real EN_HIGH_AT  = -1.0
+  parameter real EN_HIGH_AT  = -1.0,
+  parameter real TINT_AT     = 1000.0, // ns, tint known from here (before the first release)
+  parameter int  TINT        = 0
 ) (
   input logic clk_src
 );
 
   logic        clock_known = 1'b0;
   logic        en = 1'bx, rst_n = 1'bx;
+  logic [1:0]  tint = 2'bxx;
   logic [11:0] outs;
   wire         clk = clock_known ? clk_src : 1'bx;
 
   initial if (CLOCK_AT >= 0.0)    #(CLOCK_AT)    clock_known = 1'b1;
+  initial                         #(TINT_AT)     tint = 2'(TINT);
   initial if (EN_LOW_AT >= 0.0)   #(EN_LOW_AT)   en = 1'b0;
   initial if (RST_LOW_AT >= 0.0)  #(RST_LOW_AT)  rst_n = 1'b0;
   initial if (RST_HIGH_AT >= 0.0) #(RST_HIGH_AT) rst_n = 1'b1;
   initial if (EN_HIGH_AT >= 0.0)  #(EN_HIGH_AT)  en = 1'b1;
 
   dhow_seq sequencer (
-    .clk, .rst_n, .en,
+    .clk, .rst_n, .en, .tint,
     .pd(outs[11]), .rst(outs[10]), .drst(outs[9]), .top_r(outs[8]), .in_r(outs[7]), .out_r(outs[6]),
     .top_e(outs[5]), .in_e(outs[4]), .out_e(outs[3]), .az(outs[2]), .held(outs[1:0])
   );
 
-  dhow_seq_check   #(.NAME(NAME)) check   (.clk, .rst_n, .en, .outs);
+  dhow_seq_check   #(.NAME(NAME)) check   (.clk, .rst_n, .en, .tint, .outs);
   dhow_seq_x_count #(.NAME(NAME)) unknown (.clk, .rst_n, .en, .outs);
 
 endmodule
@@ -50,8 +54,8 @@ module dhow_seq_tb;
   localparam real VDET       = 1.0;
   localparam real IBIAS      = 1e-6;
   localparam real FULL_SCALE = 1.2;      // V
-  localparam real RAMP       = 10e-6;    // s, full-scale ramp
-  localparam int  WATCHDOG   = 30000;    // clock source edges; the stimulus takes 21618
+  localparam real RAMP       = 10e-6;    // s, full-scale ramp at tint 0
+  localparam int  WATCHDOG   = 40000;    // clock source edges; the stimulus takes 20845 at a wake of 80
 
   int failures = 0;
 
@@ -79,14 +83,14 @@ module dhow_seq_tb;
   // Sequencer, model and checkers
   // ------------------------------------------------------------
   logic        en = 1'bx, rst_n = 1'bx;
-  logic [1:0]  csel = 2'bxx;
+  logic [1:0]  csel = 2'bxx, tint = 2'bxx;
   logic        pd, rst, drst, top_r, in_r, out_r, top_e, in_e, out_e, az;
   logic [1:0]  held;
   wire  [11:0] outs = {pd, rst, drst, top_r, in_r, out_r, top_e, in_e, out_e, az, held};
   real         i_din = 0.0, vout, v_ctia;
 
   dhow_seq sequencer (
-    .clk, .rst_n, .en, .pd, .rst, .drst, .top_r, .in_r, .out_r, .top_e, .in_e, .out_e, .az, .held
+    .clk, .rst_n, .en, .tint, .pd, .rst, .drst, .top_r, .in_r, .out_r, .top_e, .in_e, .out_e, .az, .held
   );
 
   dhow_ramp_rnm macro (
@@ -94,7 +98,7 @@ module dhow_seq_tb;
     .pd, .rst, .drst, .top_r, .in_r, .out_r, .top_e, .in_e, .out_e, .az, .vout, .v_ctia
   );
 
-  dhow_seq_check   #(.NAME("main")) check   (.clk, .rst_n, .en, .outs);
+  dhow_seq_check   #(.NAME("main")) check   (.clk, .rst_n, .en, .tint, .outs);
   dhow_seq_x_count #(.NAME("main")) unknown (.clk, .rst_n, .en, .outs);
 
   function automatic real feedback(input logic [1:0] setting);
@@ -106,32 +110,33 @@ module dhow_seq_tb;
     endcase
   endfunction
 
-  real cf = 0.0, gain = 0.0, offset = 0.0;
+  real cf = 0.0, gain = 0.0, offset = 0.0, leak = 0.0;
 
   always @(csel) cf = feedback(csel);
 
   initial begin
     gain   = macro.GAIN_E;
     offset = macro.OFFS_R - macro.OFFS_E;
+    leak   = macro.I_LEAK;
   end
 
   dhow_seq_read_check #(.NAME("read"), .FULL_SCALE(FULL_SCALE), .RAMP(RAMP)) reads (
-    .pd, .rst, .top_r, .in_r, .top_e, .in_e, .az, .held, .csel, .i_din, .vout, .cf, .gain, .offset
+    .pd, .rst, .top_r, .in_r, .top_e, .in_e, .az, .held, .csel, .tint, .i_din, .leak, .vout, .cf, .gain, .offset
   );
 
   // ------------------------------------------------------------
   // Start orders from unknown inputs and clock
   // ------------------------------------------------------------
   dhow_seq_start #(.NAME("en_first"), .EN_LOW_AT(20), .CLOCK_AT(30), .RST_HIGH_AT(45),
-                   .EN_HIGH_AT(571)) en_first (.clk_src);
+                   .EN_HIGH_AT(571), .TINT(1)) en_first (.clk_src);
   dhow_seq_start #(.NAME("rst_n_first"), .RST_LOW_AT(10), .CLOCK_AT(150), .EN_HIGH_AT(240),
-                   .RST_HIGH_AT(671)) rst_n_first (.clk_src);
+                   .RST_HIGH_AT(671), .TINT(2)) rst_n_first (.clk_src);
   dhow_seq_start #(.NAME("clock_first"), .CLOCK_AT(0), .RST_LOW_AT(420), .EN_LOW_AT(520),
-                   .RST_HIGH_AT(620), .EN_HIGH_AT(771)) clock_first (.clk_src);
+                   .RST_HIGH_AT(620), .EN_HIGH_AT(771), .TINT(3)) clock_first (.clk_src);
   dhow_seq_start #(.NAME("together"), .EN_LOW_AT(5), .RST_LOW_AT(5), .CLOCK_AT(5),
                    .EN_HIGH_AT(321), .RST_HIGH_AT(471)) together (.clk_src);
   dhow_seq_start #(.NAME("clock_last"), .EN_LOW_AT(50), .RST_HIGH_AT(100), .EN_HIGH_AT(300),
-                   .CLOCK_AT(421)) clock_last (.clk_src);
+                   .CLOCK_AT(421), .TINT(1)) clock_last (.clk_src);
 
   // ------------------------------------------------------------
   // Stimulus steps
@@ -139,13 +144,15 @@ module dhow_seq_tb;
   int en_cases  [4];
   int rst_cases [3];
   int csel_high = 0, csel_low = 0;
+  int tint_changes = 0;
 
   function automatic int wake_at(input int count);
     return check.PD_EDGE + count;
   endfunction
 
+  // Positions at tint 0
   function automatic int conv_at(input int conversion, input int count);
-    return check.T0_EDGE + check.PERIOD * conversion + count;
+    return check.T0_EDGE + check.period(0) * conversion + count;
   endfunction
 
   // Half a nanosecond after the target edge, once the checker has counted it
@@ -158,11 +165,33 @@ module dhow_seq_tb;
     end
   endtask
 
-  task automatic set_input(input int setting, input real fraction);
+  // Half a nanosecond after an edge of a conversion, at any tint
+  task automatic reach_conv(input int conversion, input int count);
+    while (check.conv_index != conversion || check.release_edges - check.conv_base != count) begin
+      if (check.conv_index > conversion
+          || (check.conv_index == conversion && check.release_edges - check.conv_base > count)) begin
+        fail($sformatf("stimulus asked for conversion %0d t0+%0d at conversion %0d t0+%0d", conversion, count,
+                       check.conv_index, check.release_edges - check.conv_base));
+        return;
+      end
+      @(posedge clk);
+      #0.5;
+    end
+  endtask
+
+  // Full scale at a setting and tint: 1.2 V over the ramp from release to the end sample
+  task automatic set_input(input int setting, input real fraction, input int scale_tint = 0);
     csel  = 2'(setting);
-    i_din = fraction * FULL_SCALE * feedback(2'(setting)) / RAMP;
-    $display("input %0.4f us: csel %0d, %0.0f%% of full scale, %.4e A, en %b", $realtime / 1000.0, setting,
-             100.0 * fraction, i_din, en);
+    i_din = fraction * FULL_SCALE * feedback(2'(setting)) / RAMP
+            * real'(check.end_edge(0)) / real'(check.end_edge(scale_tint));
+    $display("input %0.4f us: csel %0d, %0.0f%% of full scale at tint %0d, %.4e A, en %b", $realtime / 1000.0,
+             setting, 100.0 * fraction, scale_tint, i_din, en);
+  endtask
+
+  task automatic set_tint(input int value, input string when);
+    #20 tint = 2'(value);
+    tint_changes++;
+    $display("tint %0.4f us: %0d, %s", $realtime / 1000.0, value, when);
   endtask
 
   // Restart only while the source is low, so no runt edge is made
@@ -228,21 +257,24 @@ module dhow_seq_tb;
   int  positions[$];
 
   // Positions of the en and rst_n cases
-  int  wake_counts[10]     = '{0, 1, 2, 3, 4, 5, 40, 75, 148, 149};
+  int  wake_counts[10];
   int  conv_counts[40]     = '{0, 1, 2, 3, 4, 5, 50, 98, 99, 100, 101, 102, 103, 104, 105, 110, 114,
                                115, 120, 124, 125, 126, 127, 130, 136, 137, 138, 139, 145, 148, 149,
                                150, 158, 159, 160, 161, 162, 163, 164, 165};
-  int  rst_wake_counts[3]  = '{0, 60, 149};
+  int  rst_wake_counts[3];
   int  rst_conv_counts[11] = '{2, 3, 50, 101, 110, 118, 130, 145, 152, 160, 163};
 
   initial begin
     levels[0] = 0.1;
     levels[1] = 0.5;
     levels[2] = 1.0;
+    wake_counts     = '{0, 1, 2, 3, 4, 5, check.WAKE / 4, check.WAKE / 2, check.WAKE - 2, check.WAKE - 1};
+    rst_wake_counts = '{0, check.WAKE * 2 / 5, check.WAKE - 1};
 
     // Unknown start, reset by en, then the clock
     #30 en = 1'b0;
     #10 rst_n = 1'b1;
+    tint = 2'd0;
     set_input(0, levels[0]);
     #60 begin clk_known = 1'b1; clk_run = 1'b1; end
     repeat (5) @(posedge clk);
@@ -260,6 +292,34 @@ module dhow_seq_tb;
     en_case(conv_at(1, 163), 1, 0, 1.0);
     change_high(0, 103, 3, 0.5);
     en_case(conv_at(1, 100), 3, 1, 0.5);
+
+    // Integration time: tint changed in the wake, inside a conversion, between conversions,
+    // on either side of a release and while en is low; each takes effect at the next release
+    set_tint(1, "in the wake: conversion 0 at tint 1");
+    set_input(1, 0.9, 1);
+    reach_conv(0, 50);
+    set_tint(3, "inside conversion 0: no effect on it");
+    set_input(1, 0.5, 3);
+    reach_conv(1, check.end_edge(3) + 30);
+    set_tint(2, "between conversions 1 and 2");
+    set_input(1, 1.0, 2);
+    reach_conv(2, 0);
+    set_tint(0, "just after the release of conversion 2: no effect on it");
+    reach_conv(2, check.end_edge(2) + 30);
+    set_input(2, 0.7, 0);
+    reach_conv(3, check.period(0) - 1);
+    set_tint(3, "just before the release of conversion 4");
+    set_input(0, 1.0, 3);
+    reach_conv(5, check.end_edge(3));
+    en_off(1);
+    set_tint(2, "while en is low");
+    set_input(2, 0.5, 2);
+    en_on(1);
+    reach_conv(0, 300);
+    en_off(2);
+    set_tint(0, "while en is low");
+    set_input(3, 1.0, 0);
+    en_on(2);
 
     // en dropped in every state, the clock stopped while it is low
     positions = '{0, 1, 2};
@@ -313,6 +373,10 @@ module dhow_seq_tb;
 
     if (complete && reads.checked != check.reads_due)
       fail($sformatf("%0d end reads checked, the table gives %0d", reads.checked, check.reads_due));
+    if (complete)
+      for (int t = 0; t < 4; t++)
+        if (check.window_checks[t] == 0 || reads.by_tint[t] == 0)
+          fail($sformatf("no conversion at tint %0d was measured and read", t));
 
     misses = 0;
     reached_two("main",        check.conversions,             misses);
@@ -337,8 +401,8 @@ module dhow_seq_tb;
     clock_last.unknown.report();
     $display("count bench: en cases by order %0d %0d %0d %0d, rst_n cases by order %0d %0d %0d",
              en_cases[0], en_cases[1], en_cases[2], en_cases[3], rst_cases[0], rst_cases[1], rst_cases[2]);
-    $display("count bench: csel changes %0d with en high, %0d with en low; %0d source edges",
-             csel_high, csel_low, source_edges);
+    $display("count bench: csel changes %0d with en high, %0d with en low; %0d tint changes; %0d source edges",
+             csel_high, csel_low, tint_changes, source_edges);
 
     total = failures + check.all_failures() + reads.failures
           + en_first.check.all_failures() + rst_n_first.check.all_failures()

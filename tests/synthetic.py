@@ -15,13 +15,19 @@ def pulse(time, start, stop, high):
     return step(time, start, high) - step(time, stop, high)
 
 
-def conversions(differences, csel=0, wake=0.5e-6, first_release=2e-6, bow=0.0, swap_held=False, gain=1.0):
+def conversions(differences, csel=0, wake=0.5e-6, first_release=2e-6, bow=0.0, swap_held=False, gain=1.0,
+                tint=0, tint_marker=None, avdd_ua=(40.0, 40.0, 40.0)):
     """Columns of a channel waveform with one conversion per entry of differences (read level
-    difference in V; None for the ideal one at this gain). Returns (names, columns, ideal)."""
+    difference in V; None for the ideal one at this gain), at an integration-time setting with
+    full scale at the end sample, and the next release after the last. avdd_ua is the supply
+    current from release to end sample, from end sample to the next release, and outside the
+    conversions. Returns (columns, ideal)."""
     cf = 0.25e-12 * 2 ** csel
-    current = 1.2 * cf / 10e-6
-    ideal = gain * current * 97 * PERIOD / cf
-    stop = first_release + 166 * PERIOD * len(differences) + 0.5e-6
+    ramp_clocks = 3 + 97 * 2 ** tint
+    period = (ramp_clocks + 66) * PERIOD
+    current = 1.2 * cf / (ramp_clocks * PERIOD)
+    ideal = gain * current * 97 * 2 ** tint * PERIOD / cf
+    stop = first_release + period * len(differences) + 0.5e-6
     time = np.unique(np.concatenate([np.linspace(0, stop, int(stop / 5e-9) + 1)]))
     out = np.full_like(time, 2.6)
     vout = np.full_like(time, 2.6)
@@ -30,10 +36,13 @@ def conversions(differences, csel=0, wake=0.5e-6, first_release=2e-6, bow=0.0, s
     top_e = np.full_like(time, AVDD)
     held0 = np.zeros_like(time)
     held1 = np.zeros_like(time)
+    supply = np.full_like(time, -1e-6 * avdd_ua[2])
     for index, difference in enumerate(differences):
         difference = ideal if difference is None else difference
-        release = first_release + 166 * PERIOD * index
-        end = release + 100 * PERIOD
+        release = first_release + period * index
+        end = release + ramp_clocks * PERIOD
+        supply[(time >= release) & (time < end)] = -1e-6 * avdd_ua[0]
+        supply[(time >= end) & (time < release + period)] = -1e-6 * avdd_ua[1]
         inside = (time >= release) & (time <= end)
         x = (time[inside] - release) / (end - release)
         out[inside] = 2.6 - 1.2 * x + 4 * bow * x * (1 - x)
@@ -47,13 +56,15 @@ def conversions(differences, csel=0, wake=0.5e-6, first_release=2e-6, bow=0.0, s
         held0 += pulse(time, reset_read, reset_read + 10 * PERIOD, DVDD)
         held1 += pulse(time, end_read, end_read + 10 * PERIOD, DVDD)
         vout = np.where((time > end + 38 * PERIOD) & (time < end + 60 * PERIOD), 2.6 - difference, vout)
+    rst -= step(time, first_release + period * len(differences), AVDD)
     pd = AVDD - step(time, wake, AVDD)
     columns = {
         "time": time, "v(xdut.out)": out, "v(vout)": vout, "v(din)": np.full_like(time, 1.0005),
         "v(vdet)": np.full_like(time, 1.0), "i(vmeas)": np.full_like(time, current),
-        "i(vavdd)": np.full_like(time, -40e-6), "v(xdut.rst_h)": rst, "v(xdut.top_r_h)": top_r,
+        "i(vavdd)": supply, "v(xdut.rst_h)": rst, "v(xdut.top_r_h)": top_r,
         "v(xdut.top_e_h)": top_e, "v(held0)": held0, "v(held1)": held1,
         "v(csel_n)": np.full_like(time, float(csel)), "v(xdut.pd_h)": pd,
+        "v(tint_n)": np.full_like(time, float(tint if tint_marker is None else tint_marker)),
         "v(xdut.xsh.xnet.g_az)": np.zeros_like(time), "v(xdut.xsh.xnet.g_or)": np.zeros_like(time),
         "v(xdut.xsh.xnet.g_oe)": np.zeros_like(time), "v(xdut.xsh.xnet.g_ir)": np.zeros_like(time),
         "v(xdut.xsh.xnet.g_ie)": np.zeros_like(time), "v(xdut.xsh.xnet.tr)": np.full_like(time, 1.6),

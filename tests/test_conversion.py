@@ -78,6 +78,67 @@ class Analyse(unittest.TestCase):
         self.assertNotEqual(result.returncode, 0)
         self.assertNotIn("gain =", result.stdout)
 
+    def test_every_tint(self):
+        for tint in range(4):
+            self.write(tint=tint, gain=0.98)
+            result = conversion.analyse(self.path)
+            window = 97 * 2 ** tint * PERIOD
+            self.assertAlmostEqual(result.gain, 0.98, delta=0.002)
+            self.assertAlmostEqual(result.end_sample - result.reset_sample, window, delta=5e-9)
+            self.assertAlmostEqual(result.next_release - result.release, (69 + 97 * 2 ** tint) * PERIOD, delta=5e-9)
+            self.assertAlmostEqual(conversion.check_window(result, tint), window, delta=5e-9)
+
+    def test_window_of_another_tint_fails(self):
+        self.write(tint=1)
+        result = conversion.analyse(self.path)
+        for tint in (0, 2, 4):
+            with self.assertRaises(MeasureError):
+                conversion.check_window(result, tint)
+
+    def test_supply_current_from_release_to_next_release(self):
+        # 40 uA on the ramp, 80 uA over the reads, 100 uA outside the conversion
+        for tint in (0, 3):
+            self.write(tint=tint, avdd_ua=(40.0, 80.0, 100.0))
+            ramp_clocks = 3 + 97 * 2 ** tint
+            want = (40.0 * ramp_clocks + 80.0 * 66) / (ramp_clocks + 66)
+            self.assertAlmostEqual(conversion.analyse(self.path).i_avdd_ua, want, delta=0.1)
+
+    def test_run_stopped_before_next_release_fails(self):
+        columns, _ = synthetic.conversions([None], first_release=RELEASE, tint=2)
+        kept = columns["time"] < RELEASE + 450 * PERIOD
+        synthetic.write(self.path, {name: values[kept] for name, values in columns.items()})
+        with self.assertRaises(MeasureError):
+            conversion.analyse(self.path)
+
+    def test_overlap_counted_from_power_down_release(self):
+        columns, _ = synthetic.conversions([None], first_release=RELEASE, wake=1e-6)
+        time = columns["time"]
+        before = (time >= 0.6e-6) & (time < 0.7e-6)
+        after = (time >= 1.2e-6) & (time < 1.25e-6)
+        columns["v(xdut.xsh.xnet.g_az)"] = 3.3 * (before | after)
+        columns["v(xdut.xsh.xnet.g_or)"] = 3.3 * (before | after)
+        synthetic.write(self.path, columns)
+        result = self.post()
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+        self.assertAlmostEqual(float(figures["overlap_ns"]), 45.0, delta=5.0)
+
+    def test_post_prints_window_and_period(self):
+        self.write(tint=2)
+        result = self.post()
+        self.assertEqual(result.returncode, 0, result.stderr)
+        figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+        self.assertEqual(float(figures["tint"]), 2.0)
+        self.assertAlmostEqual(float(figures["window_us"]), 38.8, delta=0.005)
+        self.assertAlmostEqual(float(figures["period_us"]), 45.7, delta=0.005)
+
+    def test_tint_marker_against_window_fails_in_post(self):
+        for tint, marker in ((1, 2), (2, 1), (3, 0)):
+            self.write(tint=tint, tint_marker=marker)
+            result = self.post()
+            self.assertNotEqual(result.returncode, 0)
+            self.assertNotIn("gain =", result.stdout)
+
     def test_post_prints_figures(self):
         self.write(gain=1.01)
         result = self.post()

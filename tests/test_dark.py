@@ -41,6 +41,10 @@ class Pedestal(unittest.TestCase):
         self.assertAlmostEqual(figures["pedestal_pct"], 0.5, delta=0.001)
         self.assertEqual(figures["dark_charge_fc"], 0.0)
 
+    def test_known_pedestal_at_tint_3(self):
+        self.write(-0.03, tint=3)
+        self.assertAlmostEqual(self.figures()["pedestal_pct"], -2.5, delta=0.001)
+
     def test_sign_kept(self):
         self.write(-0.0018)
         self.assertAlmostEqual(self.figures()["pedestal_pct"], -0.15, delta=0.001)

@@ -1,10 +1,14 @@
 # ------------------------------------------------------------------------------------------
 # test_model_records.py : transfer curve and burst figures with known answers
 # ------------------------------------------------------------------------------------------
+import re
 import unittest
+from pathlib import Path
 
-from meas import model_records
+from meas import conversion, model_bench, model_records
 from meas.wavefile import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
 
 CF = 0.25e-12
 FULL = 1.2 * CF * 0.97    # charge of full scale over the sampling window
@@ -37,6 +41,50 @@ class Transfer(unittest.TestCase):
     def test_missing_conversion_fails(self):
         with self.assertRaises(MeasureError):
             model_records.transfer_figures(conversions()[:-1], CF)
+
+
+class Timing(unittest.TestCase):
+    def test_wake_count_is_the_benches(self):
+        found = re.findall(r"^\.param\s+wake_clocks\s*=\s*(\d+)", (ROOT / "benches/rig.inc").read_text(), re.MULTILINE)
+        self.assertEqual(found, [str(conversion.WAKE)])
+
+    def test_channel_bench_timing(self):
+        release = 2250.0 + 100.0 * conversion.WAKE
+        self.assertAlmostEqual(model_bench.FIRST_RELEASE_NS, release)
+        self.assertAlmostEqual(model_bench.run_us(0), (release + 16600.0 + 350.0) / 1000.0)
+        self.assertAlmostEqual(model_bench.run_us(3), (release + 84500.0 + 350.0) / 1000.0)
+        points = model_bench.stimulus_channel(1e-9, 2)
+        self.assertAlmostEqual(points[-1][0], (release + 45700.0 + 350.0))
+
+    def test_conversion_counts(self):
+        self.assertEqual([conversion.end_sample_clocks(t) for t in range(4)], [100, 197, 391, 779])
+        self.assertEqual([conversion.period_clocks(t) for t in range(4)], [166, 263, 457, 845])
+        for tint in (-1, 4, 1.5):
+            with self.assertRaises(MeasureError):
+                conversion.end_sample_clocks(tint)
+
+    def test_full_scale_at_the_end_sample(self):
+        self.assertAlmostEqual(model_records.full_scale_current(CF, 0), 1.2 * CF / 10e-6, delta=1e-15)
+        self.assertAlmostEqual(model_records.full_scale_current(CF, 3), 1.2 * CF / 77.9e-6, delta=1e-15)
+
+    def test_transfer_levels_change_before_each_release(self):
+        current = 1e-9
+        points, stop_us = model_records.transfer_points(current, 3)
+        release = model_bench.FIRST_RELEASE_NS
+        self.assertAlmostEqual(points[3][0], release + 84500.0 - 5000.0)
+        self.assertAlmostEqual(points[4][1], model_records.LEVELS[1] * current)
+        self.assertAlmostEqual(points[5][0], release + 2 * 84500.0 - 5000.0)
+        self.assertAlmostEqual(stop_us, (release + len(model_records.LEVELS) * 84500.0) / 1000.0)
+
+    def test_burst_en_covers_one_conversion(self):
+        release = model_bench.FIRST_RELEASE_NS - model_records.EN_AT_NS
+        for tint in range(4):
+            on = model_records.burst_on_ns(tint)
+            end_read = release + 100.0 * (conversion.end_sample_clocks(tint) + 59)
+            second_read = release + 100.0 * (conversion.period_clocks(tint) + conversion.end_sample_clocks(tint) + 49)
+            self.assertGreater(on, end_read)
+            self.assertLess(on, second_read)
+        self.assertAlmostEqual(model_records.burst_on_ns(3) - model_records.burst_on_ns(0), 67900.0)
 
 
 class Burst(unittest.TestCase):

@@ -10,6 +10,7 @@ Figures are from schematic simulations at the corner named.
 | vbsh 6% low | the NMOS copy (2u/20u) had the reference's W/L but another L | copies identical to the reference device |
 | vcm took 7.6 us to start at ss_cold | the PMOS divider carried only 0.23 uA at -40 C | 2u/20u devices, 1.9 us |
 | A cascode generator could rest with vcn at zero | every path to vcn ran through a cascode | one NMOS copy is left uncascoded, so no start-up circuit is needed |
+| A 5 us wake left the first conversion 0.71% FS (ff_hot) and 0.21% (tt) off the third, against 0.1% (`make wake-sweep`, csel 0; ss_cold 0.008%) | after the 1 uA has charged vbn to threshold, vbn settles with a time constant of about 0.9 us: 3.9 mV (ff_hot) and 1.3 mV (tt) short 5 us after pd release, from a bias-only transient of bias_gen with the CTIA core in reset. vbn carries the reference and its two copies (6u/60u each, identical so that vbsh is exact) besides the 20u/10u load, and the 1 uA sets the gm that charges them | WAKE of 80 clocks (8 us), the shortest of the three candidates with half the specification's margin: 0.012 / 0.017 / 0.042% FS (ss_cold / tt / ff_hot); 10 us gave 0.008 / 0.007 / 0.010%. Copies of 2u/20u settle vbn to 0.02 mV in 5 us but move vbsh by -8 mV, vcn by -27 mV and vbp by +30 mV at ff_hot (the other L changes their current, the first failure of this table), and a boost of the 1 uA cannot shorten a tail whose time constant is set by that same current, so neither was taken |
 
 ## 2. CTIA
 
@@ -63,6 +64,9 @@ Figures are from schematic simulations at the corner named.
 | Ratio and power-down decks failed after alterparam and reset | the cosimulated sequencer does not survive a reset ("mismatched co-simulator input counts") | the ratio runs the 0.25 pF and 2 pF channels side by side on one sequencer; power-down runs its three supply orders as stretches of one transient |
 | channel, ratio, wake and startup reached their first point only through ngspice's transient fallback, after gmin and source stepping had failed (singular matrix at an idle Cf plate, ss_cold) | at zero supply the nodes between off switches have no conductance; the detector bias (startup) and the 1 uA reference were also driven while avdd was 0 | every source that feeds the circuit is 0 V or 0 A at t = 0, so all nodes at 0 V is the operating point, and the decks start from it with tran uic; no fallback note in the channel, pd, ratio and startup runs at ss_cold, ff_hot and tt |
 | With the core supply ramped together with avdd, rst_h dropped for 1.5 ns at 0.99 us (ss_cold), and the channel post took that as the reset release (inl read 88%) | dvdd_ok released safe near the end of the ramp; a safe-on output is y OR safe, and the shifter's y rises only after safe has let its latch go | the core supply comes up in the first 100 ns, before avdd, as in the decks before; the same 1.5 ns dip of pd, rst and drst remains when dvdd comes up late (pd bench), where the sequencer holds the channel in power-down for the whole wake anyway |
+| The ratio bench cost about 290 core-seconds a run (two whole macros through the sequencer, 27.8 us), about 6,700 over its 23 CI runs | it simulated the S/H, the supply detector and the sequencer, none of which bear on the slope | two CTIA cores, each with its own bias_gen, reset and csel drivers and the S/H's tracking capacitors on out, driven from 1.2 V bench sources: 12 to 14 core-seconds a run, slope_ratio 7.963 / 7.966 / 7.934 (tt / ss_cold / ff_hot, extracted core, `signoff sim` ratio) against 7.963 at tt before |
+| The cut ratio bench, started from its operating point in reset, stopped in 1 of 20 mismatch samples at tt: dynamic and true gmin stepping, source stepping and the transient fallback all failed | an operating point with two cores and their bias loops found from no start | powered up from 0 V with tran uic, as the other benches are; a release at 3 us comes before the bias is up at ss_cold, 5 us still reads 0.03% high, and 8 us reads the same as the operating-point start to 1e-4 |
+| The pd bench ran 90 us of the whole macro (212 to 241 core-seconds at ff_hot) | 20 to 30 us settling stretches and 10 us windows | 52 us, with windows at 28 to 30, 40 to 50 and 50 to 52 us (131 to 167 core-seconds): absent 13.0, late 15.2, present 14.7 nA against 12.7, 15.7, 14.5 nA in the 90 us run. The late figure still creeps up by about 0.5 nA between 50 and 90 us |
 
 ## 6. Logic
 
