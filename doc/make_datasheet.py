@@ -198,6 +198,10 @@ def parse_where(text, corners, place):
                 if value not in SETTINGS:
                     raise ValueError
                 setting = int(value)
+            elif word.startswith("tint="):
+                # a row runs at one tint, so the point needs no place for it
+                if float(word[5:]) not in SETTINGS:
+                    raise ValueError
             elif word == "sample" and rest:
                 sample = int(rest.pop(0))
             else:
@@ -330,8 +334,8 @@ def expected(config, row):
     if spec is None:
         raise DatasheetError(f"{config.name}: no row {row}")
     at = spec.get("at", {})
-    if set(at) - {"csel"}:
-        raise DatasheetError(f"{config.name}: row {row} runs over {', '.join(at)}, not csel alone")
+    if set(at) - {"csel", "tint"} or isinstance(at.get("tint"), list):
+        raise DatasheetError(f"{config.name}: row {row} runs over {', '.join(at)}, not csel and one tint")
     settings = at.get("csel", [None])
     settings = settings if isinstance(settings, list) else [settings]
     samples = list(range(1, spec["samples"] + 1)) if "samples" in spec else [None]
@@ -363,7 +367,9 @@ def place(point, with_setting=True):
     return " ".join(words)
 
 
-def limit_text(spec):
+def limit_text(spec, own=False):
+    """The limit in words. A stretch row of the specification says so; the project's own bounds
+    are set stretch in their configurations only so that they gate nothing, and say "own bound"."""
     if spec is None or ("min" not in spec and "max" not in spec):
         return "-"
     if "min" in spec and "max" in spec:
@@ -372,6 +378,8 @@ def limit_text(spec):
         text = f"at most {spec['max']:g}"
     else:
         text = f"at least {spec['min']:g}"
+    if own:
+        return text + ", own bound"
     return text + (" (stretch)" if spec.get("stretch") else "")
 
 
@@ -543,13 +551,12 @@ def row_line(run, row, first, second=None, setting=None, scale=None, unit=None, 
         values, shown_unit = run.values(row)
         mine = {point: value for point, value in values.items() if setting is None or point[1] == setting}
         summary = summarise(points, mine, spec, scale=scale)
-    limit = limit_text(spec)
-    if locked is not None and limit != "-" and not same_limit(locked, row, spec):
-        limit += ", own bound"
+    own = locked is not None and not same_limit(locked, row, spec)
+    limit = limit_text(spec, own)
     return Line(first=first, second=second or conditions(run.config, points, setting is not None),
                 summary=summary, unit=unit or shown_unit or "-", limit=limit,
                 source=source, judged=scale is None,
-                show_place=setting is not None, stretch=bool(spec.get("stretch")), worst=worst)
+                show_place=setting is not None, stretch=bool(spec.get("stretch")) and not own, worst=worst)
 
 
 def same_limit(locked, row, spec):

@@ -2,8 +2,11 @@
 # plot_ramp.py : ramp and nonlinearity plot of the channel runs
 # ------------------------------------------------------------------------------------------
 """Plots out against time from reset release and its residual from the least-squares line,
-one curve for each setting found under the given folder (tt_csel_N/channel.txt)."""
+one curve for each setting found under the given folder (tt_csel_N/channel.txt, tint 0). The
+title names the run that made the waveforms."""
 
+import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -18,8 +21,9 @@ from meas import conversion, ramp  # noqa: E402
 from meas.wavefile import MeasureError, read_table  # noqa: E402
 
 
-def main(folder, target):
-    runs = sorted(Path(folder).glob("tt_csel_*/channel.txt"))
+def main(folder, target, run):
+    runs = sorted(path for path in Path(folder).glob("tt_csel_*/channel.txt")
+                  if re.fullmatch(r"tt_csel_\d", path.parent.name))
     if not runs:
         raise MeasureError(f"{folder}: no channel runs at tt")
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
@@ -33,7 +37,7 @@ def main(folder, target):
         bottom.plot(1e6 * (grid - grid[0]), 100 * residual / ramp.FULL_SCALE, label=label)
     top.set_ylabel("out (V)")
     top.legend(fontsize=8)
-    top.set_title("CTIA ramp at full scale, tt, extracted core (channel bench)")
+    top.set_title(f"CTIA ramp at full scale, tt, extracted core\n(channel bench, {run})", fontsize=10)
     bottom.set_ylabel("residual (% FS)")
     bottom.set_xlabel("time from reset release (us)")
     for axis in (top, bottom):
@@ -43,9 +47,12 @@ def main(folder, target):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot_ramp.py RUN_FOLDER OUTPUT.png")
+    parser = argparse.ArgumentParser(description="ramp and residual plot of the channel runs at tt")
+    parser.add_argument("folder", help="the channel bench's folder of a sign-off run")
+    parser.add_argument("target", help="the PNG to write")
+    parser.add_argument("--run", required=True, help="the run's name, for the title")
+    arguments = parser.parse_args()
     try:
-        main(sys.argv[1], sys.argv[2])
+        main(arguments.folder, arguments.target, arguments.run)
     except MeasureError as error:
         sys.exit(f"plot_ramp: {error}")
