@@ -32,6 +32,9 @@ LOCKED_LIMITS = "signoff/dhow_ramp.limits.toml"
 HEADER = ["row", "where", "value", "unit", "netlist"]
 CORNER_ORDER = ["ss_cold", "tt", "ff_hot"]
 SETTINGS = [0, 1, 2, 3]
+WAKE_COUNTS = [50, 80, 100]    # clocks, the wake sweep's candidates
+WAKE_SETTLE_BOUND = 0.1        # % FS, half the specification's wake_settle
+CLOCK_US = 0.1
 UNIT_CF = 0.25e-12          # F, csel 0
 FULL_SCALE = 1.2            # V
 
@@ -278,8 +281,9 @@ class Run:
         spec = self.config.rows[row]
         bench, name = spec["figure"].split(".", 1)
         found, runs = {}, 0
+        tint = spec.get("at", {}).get("tint")
         for point in expected(self.config, row):
-            folder = self.folder_of(bench, *point, must=False)
+            folder = self.folder_of(bench, *point, must=False, tint=tint)
             if folder is None:
                 continue
             runs += 1
@@ -290,11 +294,12 @@ class Run:
             raise DatasheetError(f"{self.folder / 'values.csv'}: no row {row}, and no run of {bench} beside it")
         return found
 
-    def folder_of(self, bench, corner, setting, sample=None, must=True):
-        """A bench run's own folder, such as spec/BENCH/CORNER_csel_N."""
+    def folder_of(self, bench, corner, setting, sample=None, must=True, tint=None):
+        """A bench run's own folder, such as spec/BENCH/CORNER_csel_N (CORNER_csel_N_tint_T)."""
         suffix = "" if sample is None else f"_sample_{sample}"
+        tints = [""] if tint is None else [f"_tint_{int(tint)}", f"_tint_{int(tint)}.0"]
         names = [corner + suffix] if setting is None else \
-            [f"{corner}_csel_{setting}{suffix}", f"{corner}_csel_{setting}.0{suffix}"]
+            [f"{corner}_csel_{setting}{dot}{end}{suffix}" for dot in ("", ".0") for end in tints]
         for name in names:
             if (self.folder / bench / name).is_dir():
                 return self.folder / bench / name
@@ -671,6 +676,11 @@ ELECTRICAL = [
     ("model_agree", "Model against transistors, end of ramp"),
 ]
 
+OWN_LABELS = {
+    "inl_tint3": "Integral nonlinearity at tint 3",
+    "gain_tint3": "Gain at tint 3",
+}
+
 SEQUENCER = [
     ("seq_bench", "Self-checking bench around the model, failed checks", "Icarus"),
     ("seq_reset", "Outputs unknown after reset", "Icarus"),
@@ -709,7 +719,41 @@ def core_layout(core_folder):
     return markdown(["quantity", "value", "source"], rows)
 
 
-def tables(spec, core, records, core_folder, locked):
+def own_rows(run, locked):
+    """Rows of the channel's configuration that the locked limits do not hold."""
+    return [row for row in run.config.rows if row not in locked.rows]
+
+
+def included(path):
+    """A table that another generator wrote (markdown), as it stands."""
+    try:
+        text = Path(path).read_text().strip()
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    if "|" not in text:
+        raise DatasheetError(f"{path}: holds no table")
+    return text
+
+
+def wake_sweep(folder, corners, counts=WAKE_COUNTS, bound=WAKE_SETTLE_BOUND):
+    """First-conversion error at each candidate wake count and corner, from the wake runs' logs."""
+    folder = Path(folder)
+    rows = []
+    for count in counts:
+        cells, worst = [f"{count} ({count * CLOCK_US:g} us)"], 0.0
+        for corner in corners:
+            run = folder / f"{corner}_wake_sweep_{count}"
+            value = run_figure(run, "settle_err_pct", {"max": bound}) if run.is_dir() else None
+            if value is None:
+                raise DatasheetError(f"{run}: no settle_err_pct")
+            cells.append(number(value))
+            worst = max(worst, value)
+        cells.append("met" if worst <= bound else f"missed ({number(worst)})")
+        rows.append(cells)
+    return markdown(["wake (clocks)", *corners, "at most 0.1"], rows)
+
+
+def tables(spec, core, records, core_folder, locked, detector=None, wake=None):
     per_setting = ("setting", "quantity")
 
     def for_settings(items):
@@ -748,6 +792,21 @@ def tables(spec, core, records, core_folder, locked):
         "core_layout": lambda: core_layout(core_folder),
         "core_loop": lambda: for_settings([(core, "ctia_pm", "CTIA loop phase margin")]),
         "model": lambda: for_settings([(spec, "model_agree", "end-of-ramp read difference, model - transistors")]),
+        "own": lambda: min_typ_max("parameter", "conditions",
+                                   [row_line(spec, row, labelled(OWN_LABELS.get(row, row), row), locked=locked)
+                                    for row in own_rows(spec, locked)]),
+        "tint": lambda: min_typ_max("parameter", "conditions", [
+            row_line(spec, "inl_tint3", labelled("Ramp INL at tint 3", "inl_tint3"), locked=locked),
+            row_line(spec, "gain_tint3", labelled("Gain at tint 3", "gain_tint3"), locked=locked),
+            row_line(records, "channel_inl_tint3", labelled("Ramp INL at tint 3", "channel_inl_tint3"), locked=locked),
+            row_line(records, "channel_gain_tint3", labelled("Gain at tint 3", "channel_gain_tint3"), locked=locked),
+            row_line(records, "dark_tint3", labelled("Dark pedestal at tint 3", "dark_tint3"), locked=locked),
+            row_line(records, "transfer_inl_tint3", labelled("Model transfer INL at tint 3", "transfer_inl_tint3"),
+                     locked=locked),
+            row_line(records, "transfer_gain_tint3", labelled("Model transfer gain at tint 3", "transfer_gain_tint3"),
+                     locked=locked)]),
+        "detector": lambda: included(detector),
+        "wake_sweep": lambda: wake_sweep(wake, list(spec.config.corners)),
     }
 
 
@@ -784,7 +843,9 @@ def results_block(path, makers, run):
     _, tail = rest.split(RESULTS_END, 1)
     body = (f"\nThe tables below are generated by doc/make_datasheet.py from spec/values.csv of the {run}, "
             "as the datasheet's are.\n\n"
-            f"{makers['electrical']()}\n\n{makers['model']()}\n\n{makers['sequencer']()}\n\n")
+            f"{makers['electrical']()}\n\n{makers['model']()}\n\n{makers['sequencer']()}\n\n"
+            "Rows of the project's own configuration, past the specification:\n\n"
+            f"{makers['own']()}\n\n")
     return head + RESULTS_BEGIN + body + RESULTS_END + tail
 
 
@@ -807,6 +868,10 @@ def main(argv=None):
     parser.add_argument("--records", default="build/records/spec", type=Path, help="the records' spec folder")
     parser.add_argument("--run", required=True, help="name of the run that made the spec and core folders")
     parser.add_argument("--records-run", help="name of the records' run (default: --run)")
+    parser.add_argument("--detector", default="build/detector/detector.md", type=Path,
+                        help="the detector record's table, written by meas/detector.py")
+    parser.add_argument("--wake", default="build/wake_sweep/spec/wake", type=Path,
+                        help="the wake sweep's bench folder (make wake-sweep)")
     parser.add_argument("--not-run", action="append", default=[], metavar="ROW=REASON")
     parser.add_argument("--template", default=ROOT / "doc/datasheet.md.in", type=Path)
     parser.add_argument("--output", default=ROOT / "doc/datasheet.md", type=Path)
@@ -824,7 +889,7 @@ def main(argv=None):
             template = arguments.template.read_text()
         except OSError as error:
             raise DatasheetError(f"{arguments.template}: {error}") from None
-        makers = tables(spec, core, records, arguments.core, locked)
+        makers = tables(spec, core, records, arguments.core, locked, arguments.detector, arguments.wake)
         text = fill(template, makers, {"run": arguments.run, "records_run": arguments.records_run or arguments.run})
         readme = results_block(arguments.readme, makers, arguments.run) if arguments.readme else None
     except DatasheetError as error:

@@ -303,12 +303,85 @@ class Generation(Folder):
         self.assertIn("unknown table spectra", errors)
 
 
+class OwnRows(Folder):
+    def test_tint_is_read_and_own_bounds_say_so(self):
+        self.write(["inl_tint3,tt csel=0.0 tint=3.0,0.2,% FS,schematic"])
+        locked = datasheet.load_config(datasheet.LOCKED_LIMITS)
+        line = datasheet.row_line(self.run_of(), "inl_tint3", "line", locked=locked)
+        cells = datasheet.cells(line)
+        self.assertIn("own bound", cells[6])
+        self.assertNotIn("stretch", cells[6])
+        self.assertEqual(cells[8], "met")
+        self.assertEqual(datasheet.own_rows(self.run_of(), locked), ["inl_tint3", "gain_tint3"])
+
+    def test_locked_row_keeps_its_limit(self):
+        self.write([f"inl,{where(point)},0.2,% FS,schematic" for point in datasheet.expected(CHANNEL, "inl")])
+        locked = datasheet.load_config(datasheet.LOCKED_LIMITS)
+        cells = datasheet.cells(datasheet.row_line(self.run_of(), "inl", "line", locked=locked))
+        self.assertEqual(cells[6], "at most 1")
+
+    def test_unreadable_tint_fails(self):
+        for text in ["tt csel=0.0 tint=4.0", "tt csel=0.0 tint=x"]:
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.parse_where(text, CORNERS, "here")
+
+    def test_rows_over_several_tints_are_refused(self):
+        rows = {"r": {"figure": "channel.inl_pct", "at": {"csel": 0, "tint": [0, 3]}}}
+        config = datasheet.Config(name="x", corners=CHANNEL.corners, rows=rows, benches=CHANNEL.benches,
+                                  drawn=CHANNEL.drawn)
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.expected(config, "r")
+
+
+class WakeSweep(Folder):
+    def log(self, corner, count, value):
+        run = self.path / f"{corner}_wake_sweep_{count}"
+        run.mkdir()
+        (run / "post.log").write_text(f"t_wake_us = {count / 10}\nsettle_err_pct = {value}\n")
+
+    def test_known_values_and_the_worst_in_both_orders(self):
+        values = {50: [0.7, 0.2, 0.008], 80: [0.04, 0.017, 0.012], 100: [0.01, 0.007, 0.2]}
+        for count, row in values.items():
+            for corner, value in zip(CORNERS, row):
+                self.log(corner, count, value)
+        text = datasheet.wake_sweep(self.path, CORNERS)
+        lines = text.splitlines()
+        self.assertIn("missed (0.700)", lines[2])
+        self.assertIn("| met", lines[3])
+        self.assertIn("missed (0.200)", lines[4])
+        self.assertIn("50 (5 us)", lines[2])
+
+    def test_missing_or_garbled_run_fails(self):
+        for count in (50, 80, 100):
+            for corner in CORNERS:
+                if (count, corner) != (80, "ff_hot"):
+                    self.log(corner, count, 0.01)
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.wake_sweep(self.path, CORNERS)
+        self.log("ff_hot", 80, "nan")
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.wake_sweep(self.path, CORNERS)
+
+
+class Included(Folder):
+    def test_table_is_taken_as_it_stands(self):
+        (self.path / "t.md").write_text("| a | b |\n|---|---|\n| 1 | 2 |\n")
+        self.assertEqual(datasheet.included(self.path / "t.md"), "| a | b |\n|---|---|\n| 1 | 2 |")
+
+    def test_missing_or_empty_fails(self):
+        (self.path / "t.md").write_text("no table here\n")
+        for path in [self.path / "none.md", self.path / "t.md"]:
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.included(path)
+
+
 if __name__ == "__main__":
     unittest.main()
 
 
 class ReadmeBlock(unittest.TestCase):
-    MAKERS = {"electrical": lambda: "| e |", "model": lambda: "| m |", "sequencer": lambda: "| s |"}
+    MAKERS = {"electrical": lambda: "| e |", "model": lambda: "| m |", "sequencer": lambda: "| s |",
+              "own": lambda: "| o |"}
 
     def write(self, text):
         folder = tempfile.TemporaryDirectory()
@@ -323,6 +396,7 @@ class ReadmeBlock(unittest.TestCase):
         self.assertNotIn("old table", text)
         self.assertIn("run of commit abc1234", text)
         self.assertLess(text.index("| e |"), text.index("| s |"))
+        self.assertLess(text.index("| s |"), text.index("| o |"))
         self.assertTrue(text.endswith(f"{datasheet.RESULTS_END}\n\nafter\n"))
 
     def test_missing_or_swapped_markers_fail(self):

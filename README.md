@@ -3,7 +3,8 @@
 dhow-ramp is a photodiode readout channel for a low-power microcontroller, built as a hard macro
 on IHP SG13G2. A self-biasing AC-coupled capacitive transimpedance amplifier (CTIA) integrates the
 detector current on one of four feedback capacitors (0.25, 0.5, 1 or 2 pF), so a full-scale ramp
-of 1.2 V takes 10 us. A flip-around sample-and-hold stores the level just after reset release and
+of 1.2 V takes 10 us at the shortest integration time, and 2, 4 or 8 times longer at the others.
+A flip-around sample-and-hold stores the level just after reset release and
 the level at the end of the ramp and shows them in turn on vout, whose difference the MCU's ADC
 converts. The analog runs on sg13_hv devices from a 3.0 to 3.6 V supply, the sequencer on the
 1.2 V core supply, from -40 to 85 C.
@@ -41,8 +42,11 @@ The blocks are listed in the following table, each in one file under spice/.
 | dhow_ramp | the analog top: the blocks, 12 shifters, the csel decode |
 
 rtl/dhow_seq.sv is the sequencer. en low or rst_n low puts it into power-down at once, and the
-release passes a two-flop synchroniser, so every wake-up runs its full 150 clocks. A conversion
-takes 166 clocks of a 10 MHz clock; its table is at the head of the source.
+release passes a two-flop synchroniser, so every wake-up runs its full 80 clocks (8 us). The
+static inputs tint[1:0] set the window between the two samples to 97 x 2^tint clocks (9.7, 19.4,
+38.8 or 77.6 us at 10 MHz), and a conversion takes 69 + 97 x 2^tint clocks; the table is at the
+head of the source. The datasheet gives the channel at the longest window and with a photodiode
+of up to 50 pF.
 
 model/dhow_ramp_rnm.sv is a real-number model of the macro in SystemVerilog that can stand in
 for the transistors in a system simulation. Its parameters (reset level, feedback capacitance,
@@ -113,7 +117,7 @@ ranges and the channel's mismatch run are recorded in doc/crossings.md.
 
 Two commands cover the work:
 
-    make sim     # draws the CTIA core, builds the sequencer, runs the channel at tt at all four settings, writes doc/ramp.png
+    make sim     # draws the CTIA core, builds the sequencer, runs the channel at tt at all four settings, writes build/sim/ramp.png
     make test    # unit tests of the measurements, then `signoff run` on every configuration in signoff/
 
 Both make the Python environment they need (build/venv, with NumPy and matplotlib) on first use.
@@ -130,9 +134,11 @@ More targets are run by hand and recorded, not run in CI:
     make flow        # the sequencer through the OpenROAD flow, its figures and doc/seq_routed.png
     make crossings   # each block's shortest bench at the corner crossings (sweeps/crossings.toml)
     make mismatch    # the channel at csel 0 over 20 mismatch samples (sweeps/mismatch.toml)
-    make records     # the model's transfer curves and burst, the dark output (sweeps/records.toml)
+    make records     # the model's transfer curves and burst, the dark output, the channel at tint 3
+                     # (sweeps/records.toml), the detector-capacitance record (sweeps/detector.toml)
+    make wake-sweep  # the wake bench with the sequencer built for 5, 8 and 10 us (sweeps/wake.toml)
     make seq-sim     # the sequencer's self-checking testbench around the model, in Icarus
-    make datasheet DATASHEET_RUN="..."   # doc/datasheet.md and this file's results from a sign-off run
+    make datasheet DATASHEET_RUN="..."   # doc/datasheet.md, its timing and ramp plots and this file's results from a sign-off run
 
 ## 4. Files
 
@@ -149,5 +155,5 @@ The repository is laid out as the following table shows.
 | meas/ | ramp fit, loop-gain extraction, the benches' post scripts, the model bench and the model's records |
 | tests/ | unit tests of meas/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (dhow_ramp.toml, ctia_core.toml), the locked limits and the pending list |
-| sweeps/ | configurations of the crossing, mismatch and model-record sweeps, outside CI |
-| doc/ | design notes, the review tables, the crossing and mismatch records, the ramp plot and the core's layout picture |
+| sweeps/ | configurations of the crossing, mismatch, model-record, detector and wake sweeps, outside CI |
+| doc/ | datasheet and its generator, design notes, the review tables, the crossing and mismatch records, the plots and the core's layout picture |

@@ -27,6 +27,8 @@ Figures are from schematic simulations at the corner named.
 | Loop bench phase of 150 deg at 1 Hz | a 1 TH hold inductor still couples into g as much as Cf does at 1 Hz | 1e15 H bench inductor |
 | Phase-margin post rejected every integrating loop | the detector's 1 GOhm shunt puts a zero at DC, so the phase is +89 deg at 1 Hz | the margin is judged from the frequency where the loop gain peaks |
 | On the extracted core with the strays across Cf cut, the channel (`signoff sim` channel, csel 0) read -0.39% FS at the release instant (ss_cold) and +0.31% 1 ns later (ff_hot), with the g-side dummy at 1.95u and the fb-side one at 1.6u | the fb strips now reach their trunk beside the fb-side dummies' gate lines (fb-rstb 0.68 fF, fb-rstf 0.53 fF, from 0.11 and 0.07); the g-side dummy moves the whole start of the ramp at every corner the same way, 0.7 / 1.2 / 1.7% FS per um (ss_cold / tt / ff_hot), so alone it balances at 0.37% (1.915u) | fb-side dummy 1.1u, which lifts the release instant by 0.29 / 0.41 / 0.55% and the ramp 1 ns later by 0.12 / 0.18 / 0.27%, then the g-side dummy 2.145u from both sensitivities: worst over the first 50 ns -0.24 / -0.08 / +0.24%, and -0.15% at csel 3, tt |
+| INL 1.59% (csel 0) and 1.43% (csel 3) at tt with a 50 pF detector (`signoff sim sweeps/detector.toml channel`, extracted core), against 0.08 and 0.13% with the bench's 2 pF | the integrating loop starts the ramp 17 to 19 mV behind its line: beta = 0.97 Cf/(Cdet + Cf + 0.54 pF), 0.087 / 0.023 / 0.0048 at csel 0 with 2 / 10 / 50 pF (Cdec and Cgg in series 0.28 pF, din wiring 0.26 pF), gm1 0.42 mS (tt) and 0.36 mS (ff_hot) at 20 uA, and in the channel C_out close to Cf, so tau is about 125 ns at 50 pF at every setting; A0 16,100 (tt) and 3,050 (ff_hot) gives 1/(A0 beta) of 1.3 and 7.5% at csel 0 and 50 pF | none within the rows: beta is set by the detector and Cdec/(Cdec + Cgg) is already 0.97, C_out by Cf, and gm1 by the specification's 20 uA for the CTIA. M1 is near weak inversion, and a 600 um M1 changed tau by -5% (tt) and +1% (ff_hot) at 50 pF while costing 1.8 deg of phase margin at csel 3 (schematic loop bench). Only more current (tau about halves at 40 uA) or a longer window (tint) raises the largest detector, which the datasheet gives per setting and corner from the detector record |
+| INL at tint 3 reads 0.21% FS against 0.08% at tint 0 (tt, csel 0, `signoff sim` channel) | the release step (about -1.8 mV) was trimmed against the loop-lag offset of the tint 0 slope (about +1.9 mV at a lag of about 16 ns); at tint 3 the slope, and with it that offset, is 8 times smaller, so the step remains | none needed within the 1% bound; the corners at tint 3 are in the records |
 
 ## 3. Sample-and-hold
 
