@@ -14,7 +14,6 @@ ends the script with exit status 1. --not-run ROW=REASON prints a row that was n
 with the reason, in the tables that hold it."""
 
 import argparse
-import csv
 import json
 import math
 import re
@@ -24,12 +23,15 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from meas import values as values_file  # noqa: E402
 CHANNEL_CONFIG = "signoff/dhow_ramp.toml"
 CORE_CONFIG = "signoff/ctia_core.toml"
 RECORDS_CONFIG = "sweeps/records.toml"
 LOCKED_LIMITS = "signoff/dhow_ramp.limits.toml"
 
-HEADER = ["row", "where", "value", "unit", "netlist"]
+
 CORNER_ORDER = ["ss_cold", "tt", "ff_hot"]
 SETTINGS = [0, 1, 2, 3]
 WAKE_COUNTS = [50, 80, 100]    # clocks, the wake sweep's candidates
@@ -216,18 +218,9 @@ def parse_where(text, corners, place):
 
 def read_values(path, corners):
     """{row: {(corner, setting, sample): value}} and {row: unit}; any unreadable line fails."""
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no such file")
     values, units = {}, {}
-    with open(path, newline="") as stream:
-        reader = csv.reader(stream)
-        if next(reader, None) != HEADER:
-            raise DatasheetError(f"{path}: the header is not {','.join(HEADER)}")
-        for number, fields in enumerate(reader, start=2):
-            place = f"{path}:{number}"
-            if len(fields) != len(HEADER) or not fields[0]:
-                raise DatasheetError(f"{place}: {len(fields)} fields where {len(HEADER)} are needed")
-            row, where, text, unit, _ = fields
+    try:
+        for place, row, where, text, unit in values_file.lines(path):
             point = parse_where(where, corners, place)
             try:
                 value = float(text)
@@ -240,6 +233,8 @@ def read_values(path, corners):
             if units.setdefault(row, unit) != unit:
                 raise DatasheetError(f"{place}: {row} in {unit!r} after {units[row]!r}")
             values[row][point] = value
+    except values_file.ValuesError as error:
+        raise DatasheetError(str(error)) from None
     if not values:
         raise DatasheetError(f"{path}: no rows")
     return values, units

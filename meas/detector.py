@@ -28,6 +28,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from meas import values as values_file  # noqa: E402
 from meas.wavefile import MeasureError  # noqa: E402
 
 CORNERS = ["ss_cold", "tt", "ff_hot"]
@@ -36,7 +37,6 @@ DETECTORS = [2.0, 10.0, 50.0]     # pF, the record's detector capacitances
 UNIT_CF = 0.25                    # pF, csel 0
 INL_LIMIT = 1.0                   # % FS, the specification's
 PHOTO_READ = 1.2 * 97 / 100       # V, photocurrent charge over nominal Cf: full scale in 10 us, 97 clocks of 100 ns at tint 0
-HEADER = ["row", "where", "value", "unit", "netlist"]
 PREFIX = {"f": 1e-3, "p": 1.0, "n": 1e3}    # to pF
 
 # row of the record: (bench, figure)
@@ -106,19 +106,9 @@ def parse_folder(name):
 
 def read_values(path):
     """{row: {point: value}} of the record's rows in values.csv; any unreadable line fails."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
     values = {}
-    with open(path, newline="") as stream:
-        reader = csv.reader(stream)
-        if next(reader, None) != HEADER:
-            raise MeasureError(f"{path}: the header is not {','.join(HEADER)}")
-        for number, fields in enumerate(reader, start=2):
-            place = f"{path}:{number}"
-            if len(fields) != len(HEADER) or not fields[0]:
-                raise MeasureError(f"{place}: {len(fields)} fields where {len(HEADER)} are needed")
-            row, where, text = fields[:3]
+    try:
+        for place, row, where, text, _ in values_file.lines(path):
             if row not in ROWS:
                 continue
             try:
@@ -131,6 +121,8 @@ def read_values(path):
             if point in values.setdefault(row, {}):
                 raise MeasureError(f"{place}: {row} at {where} a second time")
             values[row][point] = value
+    except values_file.ValuesError as error:
+        raise MeasureError(str(error)) from None
     return values
 
 

@@ -24,7 +24,7 @@ class Record:
 
     def __init__(self, folder, inl=inl_line, in_csv=("gain_cdet", "noise_cdet"), failed=()):
         self.folder = Path(folder)
-        lines = [",".join(detector.HEADER)]
+        lines = [",".join(detector.values_file.HEADER)]
         for corner in detector.CORNERS:
             for setting in detector.SETTINGS:
                 for capacitance in detector.DETECTORS:
