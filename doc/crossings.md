@@ -3,9 +3,10 @@
 The specification's three corners (tt, ss_cold, ff_hot) tie slow transistors to cold, the low
 supply and slow passives, and fast transistors to heat, the high supply and fast passives. The
 ranges also allow the crossings below, at which each block's shortest bench was run once, outside
-CI. The channel at csel 0 was also run over 20 fixed-seed mismatch samples at tt. Sections 3 to 5
-come from the schematics and section 6 from the extracted CTIA core with the other blocks'
-schematics, all simulated in ngspice with the kit's models.
+CI. The channel at csel 0 was also run over 20 fixed-seed mismatch samples at tt. The channel,
+power-down and wake lines of section 3, the mismatch record of section 5 and section 6 come from
+the extracted CTIA core with the other blocks' schematics; the other lines of sections 3 and 4
+come from the schematics. Everything is simulated in ngspice with the kit's models.
 
 ## 1. Corners
 
@@ -31,8 +32,8 @@ in the following table with its command, from the project's root, and the commit
 | detector follow | `signoff sim sweeps/crossings.toml dvdd_ok --schematic --samples 0 --out build/crossings_dvdd_ok` | e65e05d |
 | detector at the locked corners | `signoff sim sweeps/blocks.toml dvdd_ok --schematic --samples 0 --out build/blocks_dvdd_ok` | e65e05d |
 | level shifter at the locked corners | `signoff sim sweeps/blocks.toml dvdd_ok lvlshift --samples 0 -j 1 --out build/blocks` | 8220b89 |
-| top-level rerun | `signoff sim sweeps/crossings.toml pd channel --samples 0 -j 3 --out build/crossings_top` | 5c93aa1 |
-| mismatch | `make mismatch SWEEP_JOBS=2`, which runs `signoff run sweeps/mismatch.toml --only spec -j 2 --out build/mismatch` | 5209843 |
+| top-level rerun | `signoff sim sweeps/crossings.toml pd channel wake --samples 0 -j 4 --out build/crossings_top`, at the present supply detector and the 8 us wake | 8c5bd58 |
+| mismatch | `signoff run sweeps/mismatch.toml --only spec -j 4 --out build/mismatch` (as `make mismatch`), extracted CTIA core | 8c5bd58 |
 | first crossings | `make crossings`, before the transient benches started from the unpowered circuit | 4a5a1ec |
 | extracted core | `signoff sim sweeps/crossings.toml channel ctia_loop ratio --samples 0 -j 3 --out /tmp/w1/xc`, with the CTIA core's layout key in sweeps/crossings.toml | 9980052 (with that key) |
 
@@ -57,11 +58,12 @@ project's own.
 
 | row | figure | limit | ss_cold_hv | ff_hot_lv | ff_wcs | ss_bcs | result |
 |---|---|---|---|---|---|---|---|
-| inl | channel.inl_pct, csel 0 | at most 1% FS | 0.145 | 0.406 | 0.462 | 0.123 | met |
-| inl | channel.inl_pct, csel 3 | at most 1% FS | 0.087 | 0.032 | 0.020 | 0.100 | met |
-| gain_corners | channel.gain, csel 0 | 0.85 to 1.15 | 0.9032 | 1.0975 | 0.8997 | 1.1019 | met |
-| gain_corners | channel.gain, csel 3 | 0.85 to 1.15 | 0.9033 | 1.1012 | 0.9024 | 1.1021 | met |
-| active_current | channel.i_avdd_ua, csel 3 (uA) | at most 160 uA | 69.2 | 67.7 | 69.2 | 67.5 | met |
+| inl | channel.inl_pct, csel 0 | at most 1% FS | 0.185 | 0.157 | 0.209 | 0.268 | met |
+| inl | channel.inl_pct, csel 3 | at most 1% FS | 0.151 | 0.128 | 0.119 | 0.154 | met |
+| gain_corners | channel.gain, csel 0 | 0.85 to 1.15 | 0.8915 | 1.0802 | 0.8879 | 1.0845 | met |
+| gain_corners | channel.gain, csel 3 | 0.85 to 1.15 | 0.8953 | 1.0893 | 0.8944 | 1.0901 | met |
+| active_current | channel.i_avdd_ua, csel 3 (uA) | at most 160 uA | 69.2 | 67.8 | 69.3 | 67.5 | met |
+| wake_settle | wake.settle_err_pct, csel 0 (% FS) | at most 0.1% FS, own bound | 0.0096 | 0.0426 | 0.0372 | 0.0126 | met |
 | ctia_pm | ctia_loop.pm_deg, csel 0 (deg) | at least 55 deg | 83.3 | 85.5 | 85.4 | 83.2 | met |
 | ctia_pm | ctia_loop.pm_deg, csel 1 (deg) | at least 55 deg | 80.9 | 83.1 | 83.2 | 80.7 | met |
 | ctia_pm | ctia_loop.pm_deg, csel 2 (deg) | at least 55 deg | 79.6 | 81.6 | 81.8 | 79.1 | met |
@@ -69,7 +71,7 @@ project's own.
 | ctia_noise | ctia_noise.vn_1k_nv (nV/rtHz) | at most 100 nV/rtHz | 40.8 | 51.1 | 51.1 | 40.8 | met |
 | sh_pm | sh_loop.pm_deg (deg) | at least 55 deg | 84.2 | 69.1 | 78.7 | 73.8 | met |
 | startup | startup.t_bias_us (us) | at most 20 us | 1.74 | 2.52 | 2.50 | 1.75 | met |
-| pd_current | pd.i_avdd_na (nA) | at most 100 nA | 3.3 | 8.7 | 15.7 | 1.2 | met |
+| pd_current | pd.i_avdd_na (nA) | at most 100 nA | 2.9 | 8.9 | 15.2 | 1.4 | met |
 | dvdd_trip_up | dvdd_ok.trip_up_v (V) | 0.3 to 0.9 V | 0.864 | 0.602 | 0.609 | 0.860 | met |
 | dvdd_trip_down | dvdd_ok.trip_down_v (V) | 0.3 to 0.9 V | 0.562 | 0.303 | 0.357 | 0.343 | met |
 | dvdd_follow | dvdd_ok.follow_gap_mv (mV) | at most 10 mV | 2.07 | 4.65 | 4.90 | 1.49 | met |
@@ -81,19 +83,19 @@ project's own.
 | shift_safe | lvlshift.y_safe_v (V) | -0.1 to 0.1 V | 5.2e-12 | 6.2e-08 | 8.0e-08 | 3.9e-12 | met |
 | shift_current | lvlshift.i_static_na (nA) | at most 8 nA | 0.05 | 0.23 | 0.29 | 0.05 | met |
 
-The channel and pd lines come from the top-level rerun, the dvdd_ok lines from the detector
-follow run, and the others from the crossings run. The channel lines are the full-scale
-conversion at each setting. In the crossings run inl read 0.18 to 0.27% FS at csel 0 and 0.12
-to 0.18% FS at csel 3. Two changes at the release lie between the runs: the pd, rst and drst
-shifters take their command inverted (9980052, section 4), and the CTIA reset dummies were
-retrimmed on the extracted core (a1d74ef). On the schematic they move inl at csel 0 to 0.41 and
-0.46% FS at the fast crossings, under the 1% limit and the 0.5% stretch, and at csel 3 to 0.02
-to 0.10% FS. The CTIA loop margins at csel 1 and
+The channel, pd and wake lines come from the top-level rerun on the extracted CTIA core, with
+the present supply detector (its replica trip) and the 8 us wake; the dvdd_ok lines come from
+the detector follow run, and the others from the crossings run. The channel lines are the
+full-scale conversion at each setting, and the wake line is the first conversion against the
+third at csel 0. The pd line is the worst of the three supply orders: dvdd absent, late and
+present read 2.8 / 2.9 / 2.8 nA at ss_cold_hv, 8.9 / 8.6 / 8.5 nA at ff_hot_lv, 13.0 / 15.2 /
+14.7 nA at ff_wcs and 1.4 / 1.0 / 0.9 nA at ss_bcs.
+The CTIA loop margins at csel 1 and
 2 lie between those at csel 0 and 3, and the worst is the integrating loop at csel 3 and ss_bcs
 (vdet 1.4 V).
-The gain follows cap_cmim, slow (wcs) near 0.90 and fast (bcs) near 1.10, as at the locked
-corners. At ss_bcs the CTIA resets lowest (out 2.24 V) and its 1.32 V ramp ends at 0.96 V, the
-lowest end level of all corners, with inl at csel 0 at 0.123% FS.
+The gain follows cap_cmim, slow (wcs) near 0.89 and fast (bcs) near 1.09, as at the locked
+corners. At ss_bcs the CTIA resets lowest (out 2.24 V) and its 1.31 V ramp ends at 0.97 V, the
+lowest end level of all corners, with inl at csel 0 at 0.268% FS.
 
 ## 4. Supply detector follow
 
@@ -126,8 +128,8 @@ and of the replica's first form is in doc/design-notes.md, section 4.
 
 At the old detector the pd, rst and drst shifters were given their command inverted and read at
 yb (commit 9980052), so their latch holds those controls on while safe is high, and they stay so.
-The pd lines of section 3 come from the old detector (top-level rerun at 5c93aa1); the detector's
-own current moved by at most 0.23 nA.
+The channel, pd and wake lines of section 3 come from the present detector (top-level rerun at
+8c5bd58).
 
 The first crossings run (commit 4a5a1ec) also missed startup at ss_bcs: ngspice found no
 operating point with the supply at 0 V ("Transient op failed, timestep too small"). The benches
@@ -146,34 +148,36 @@ stopped (doc/design-notes.md, section 4).
 ## 5. Mismatch
 
 The channel bench and the dark bench ran at tt and csel 0 over 20 mismatch samples (signoff's
-seeds 1 to 20, the kit's mismatch models of transistors, resistors and capacitors). The dark bench
-is the channel bench with the photocurrent at zero, and its pedestal_pct is the reset read minus
-the end read, at the rising edges of held[0] and held[1], in % of the 1.2 V full scale. Every
-sample met its row. The spread of each figure is given in the following table; the margin runs
-from the mean to the nearer limit, and the last two columns give the share of it taken by the
-sample farthest from the mean on that side and by three sigma.
+seeds 1 to 20, the kit's mismatch models of transistors, resistors and capacitors) with the CTIA
+core extracted (the mismatch run of section 2). The dark bench is the channel bench with the
+photocurrent at zero, and its pedestal_pct is the reset read minus the end read, at the rising
+edges of held[0] and held[1], in % of the 1.2 V full scale. Every sample met its row. The spread
+of each figure is given in the following table; the margin runs from the mean to the nearer
+limit, and the last two columns give the share of it taken by the sample farthest from the mean
+on that side and by three sigma.
 
 | row | figure | limit | min | max | mean | sigma | margin | farthest sample | 3 sigma |
 |---|---|---|---|---|---|---|---|---|---|
-| inl_mismatch | channel.inl_pct (% FS) | at most 1 | 0.111 | 0.198 | 0.148 | 0.025 | 0.852 | 5.8% | 8.9% |
-| gain_mismatch | channel.gain | 0.97 to 1.03 | 0.9910 | 0.9939 | 0.9927 | 0.0008 | 0.0227 | 7.2% | 10.5% |
-| pedestal_mismatch | dark.pedestal_pct (% FS) | -1 to 1, own bound, stretch | -0.022 | 0.034 | 0.007 | 0.016 | 0.993 | 2.8% | 4.8% |
+| inl_mismatch | channel.inl_pct (% FS) | at most 1 | 0.070 | 0.157 | 0.101 | 0.022 | 0.899 | 6.2% | 7.4% |
+| gain_mismatch | channel.gain | 0.97 to 1.03 | 0.9771 | 0.9797 | 0.9782 | 0.0007 | 0.0082 | 12.7% | 26.8% |
+| pedestal_mismatch | dark.pedestal_pct (% FS) | -1 to 1, own bound | -0.015 | 0.028 | 0.008 | 0.012 | 0.992 | 2.0% | 3.6% |
 
-The mismatch run predates commits 9980052 and a1d74ef, which moved inl at csel 0 at the fast
-crossings (section 3), and it was not rerun after them. In that run no spread comes near half a
-row's margin. One nominal run at 9f5b152 (`signoff sim signoff/dhow_ramp.toml channel --corner tt
---at csel=0 --samples 0 --schematic`, schematic CTIA core) reads inl 0.299% FS and gain 0.9923 at tt and csel 0, so
-the inl margin is now 0.70, of which the spread above would take about 11% at three sigma. The largest share is three sigma of the gain, 10.5%
-of the 0.0227 between its mean and the 0.97 limit. The dark pedestal stays within 0.035% FS, and the input charge of the
-dark runs between the two sampling instants is under 0.01 fC.
+The largest share is three sigma of the gain, 27% of the 0.0082 between its mean and gain_tt's
+0.97. The mean gain at csel 0 sits lower on the extracted core (0.978) than on the schematic
+(0.993 in the earlier schematic record), because the extracted strays across the 0.25 pF
+capacitor (its unit's own fringe and the wiring) add to Cf. The dark pedestal stays within
+0.03% FS.
 
 ## 6. Extracted core at the crossings
 
 Once the CTIA core was drawn, sweeps/crossings.toml took its layout key, as signoff/dhow_ramp.toml
 does, and the channel, the CTIA loop and the slope ratio ran again at the four crossings on the
-extracted core (the extracted core run of section 2). The release dummies are trimmed on the
-extracted core, so its figures, not the schematic's channel lines of section 3, are the ones that
-describe the design. Every row was met, as the following table shows.
+extracted core (the extracted core run of section 2, with the 15 us wake and before the
+detector's replica trip). Every row was met, as the following table shows. The channel lines of
+section 3 are the rerun of the present design and replace this table's channel lines. The slope
+ratio and loop lines are the latest runs of those benches at the crossings; the ratio bench has
+since been cut to the two CTIA cores with their bias and drivers, which reads the same at the
+locked corners (7.963 / 7.966 / 7.934 at tt / ss_cold / ff_hot), and was not rerun here.
 
 | row | figure | limit | ss_cold_hv | ff_hot_lv | ff_wcs | ss_bcs | result |
 |---|---|---|---|---|---|---|---|
