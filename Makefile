@@ -29,13 +29,20 @@ $(VENV)/.done:
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy matplotlib
 	touch $@
 
-# Sequencer for d_cosim
-rtl: $(SEQ_VVP)
+# Sequencer for d_cosim, and its builds at the wake sweep's candidate counts. seq_drive.inc names
+# every build in its wake-sweep branches, and signoff requires each named file to exist.
+WAKE_COUNTS := 50 80 100
+WAKE_VVPS   := $(foreach count,$(WAKE_COUNTS),$(BUILD_RTL)/wake_$(count)/dhow_seq_cosim.vvp)
+rtl: $(SEQ_VVP) $(WAKE_VVPS)
 
 # Top module dhow_seq_cosim, as d_cosim maps its ports in order
 $(SEQ_VVP): $(SEQ_SRC)
 	mkdir -p $(BUILD_RTL)
 	$(IVERILOG) -g2012 -s dhow_seq_cosim -o $@ $(SEQ_SRC)
+
+$(BUILD_RTL)/wake_%/dhow_seq_cosim.vvp: $(SEQ_SRC)
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -s dhow_seq_cosim -P dhow_seq_cosim.WAKE=$* -o $@ $(SEQ_SRC)
 
 # Layout of the CTIA core (klayout.db with the kit's PCells)
 layout: $(LAYOUT_GDS)
@@ -94,14 +101,8 @@ mismatch: venv rtl layout
 	$(SIGNOFF) run sweeps/mismatch.toml --only spec -j $(SWEEP_JOBS) --out build/mismatch
 
 # Wake bench at each candidate wake count (5, 8 and 10 us), each with its own build of the sequencer
-WAKE_COUNTS := 50 80 100
 .PHONY: wake-sweep
-wake-sweep: venv layout
-	for count in $(WAKE_COUNTS); do \
-	  mkdir -p $(BUILD_RTL)/wake_$$count; \
-	  $(IVERILOG) -g2012 -s dhow_seq_cosim -P dhow_seq_cosim.WAKE=$$count \
-	    -o $(BUILD_RTL)/wake_$$count/dhow_seq_cosim.vvp $(SEQ_SRC) || exit 1; \
-	done
+wake-sweep: venv rtl layout
 	$(SIGNOFF) run sweeps/wake.toml --only spec -j $(SWEEP_JOBS) --out build/wake_sweep
 
 # Long records of the real-number model and the dark output; their plots go in doc/
