@@ -69,6 +69,7 @@ Figures are from schematic simulations at the corner named.
 | The ratio bench cost about 290 core-seconds a run (two whole macros through the sequencer, 27.8 us), about 6,700 over its 23 CI runs | it simulated the S/H, the supply detector and the sequencer, none of which bear on the slope | two CTIA cores, each with its own bias_gen, reset and csel drivers and the S/H's tracking capacitors on out, driven from 1.2 V bench sources: 12 to 14 core-seconds a run, slope_ratio 7.963 / 7.966 / 7.934 (tt / ss_cold / ff_hot, extracted core, `signoff sim` ratio) against 7.963 at tt before |
 | The cut ratio bench, started from its operating point in reset, stopped in 1 of 20 mismatch samples at tt: dynamic and true gmin stepping, source stepping and the transient fallback all failed | an operating point with two cores and their bias loops found from no start | powered up from 0 V with tran uic, as the other benches are; a release at 3 us comes before the bias is up at ss_cold, 5 us still reads 0.03% high, and 8 us reads the same as the operating-point start to 1e-4 |
 | The pd bench ran 90 us of the whole macro (212 to 241 core-seconds at ff_hot) | 20 to 30 us settling stretches and 10 us windows | 52 us, with windows at 28 to 30, 40 to 50 and 50 to 52 us (131 to 167 core-seconds): absent 13.0, late 15.2, present 14.7 nA against 12.7, 15.7, 14.5 nA in the 90 us run. The late figure still creeps up by about 0.5 nA between 50 and 90 us |
+| The first clean-clone CI run after the wake sweep gave no channel, wake or pd figure ("there is no file build/rtl/wake_50/dhow_seq_cosim.vvp") | benches/seq_drive.inc picks the sequencer's build with .if on wake_sweep, and signoff requires every file that a d_cosim card names to exist, in branches that ngspice does not take too; the sweep's builds had only been made by its own target | make rtl builds the sequencer at the three candidate counts beside the product's |
 
 ## 6. Logic
 

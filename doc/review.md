@@ -1,10 +1,12 @@
 # dhow-ramp: design review findings and their state
 
 The plan was reviewed before any circuit existed (findings R1 to R9), and the first channel was
-reviewed on its schematics (findings L1 to L4). The tables give, for each finding, the run or test
-that shows it and its state on the current design. Unless a row says otherwise, the figures come
-from the CI run of commit ef3ba3b (`bash .ci/run` in a fresh clone), in which the CTIA core is
-simulated from its extracted layout and the other blocks from their schematics.
+reviewed on its schematics (findings L1 to L4), and the plan past the specification was reviewed
+before its modes were built (findings B1 to B5). The tables give, for each finding, the run or test
+that shows it and its state on the current design. Unless a row says otherwise, the figures of
+sections 1 and 2 come from the CI run of commit ef3ba3b and those of section 4 from the CI run of
+commit 2a49952 (`bash .ci/run` in a fresh clone, empty HOME), in which the CTIA core is simulated
+from its extracted layout and the other blocks from their schematics.
 
 ## 1. Review of the plan
 
@@ -16,8 +18,8 @@ simulated from its extracted layout and the other blocks from their schematics.
 | R4 loop and noise benches without an operating point | ctia_loop and sh_loop print op_err_LOOP_mv and their post gives no pm_deg if any is above 10 mV; ctia_noise holds out on g through a bench inductor and prints g_op_v | op_err at most 1.2e-6 mV (ctia_loop, extracted core) and 1.4 mV (sh_loop, ff_hot) |
 | R5 noise of the bias line | ctia_noise runs ctia_amp with bias_gen fed from the bench's 1 uA mirror, every corner | vn_1k_nv 40.8 / 46.5 / 51.1 (ss_cold / tt / ff_hot), limit 100, schematic .noise estimate |
 | R6 switch resistance and the integrating loop | ctia_loop: reset loop and integrating loop at the row's setting, vdet 0.8 and 1.4 V, every corner; inl at csel 0, ff_hot | worst pm_deg 79.5 (ss_cold, csel 2) over 12 runs on the extracted core. R_rst + R_drst 3.0 kOhm and R_sel 1.2 kOhm at ss_cold, from the switch sizes in spice/ctia_net.spice. channel inl at csel 0, ff_hot 0.24% |
-| R7 dvdd absent | pd runs with dvdd absent while avdd rises, then dvdd rising late, then both present; i_avdd_na is the worst of the three | i_avdd_na 15.5 nA at ff_hot, limit 100. At the crossings 1.2 to 15.7 nA (doc/crossings.md, before the detector's replica trip); see the follow gap below |
-| R8 power-down still draws the bias current | pd feeds ibias from a kit PMOS mirror on the counted supply; wake_settle | the mirror output is on the counted supply in pd (15.5 nA in all); wake_settle 0.0070% worst |
+| R7 dvdd absent | pd runs with dvdd absent while avdd rises, then dvdd rising late, then both present; i_avdd_na is the worst of the three | i_avdd_na 15.2 nA at ff_hot, limit 100 (CI run of 2a49952, the pd bench cut to 52 us). At the crossings 1.4 to 15.2 nA with the present detector (doc/crossings.md, section 3) |
+| R8 power-down still draws the bias current | pd feeds ibias from a kit PMOS mirror on the counted supply; wake_settle | the mirror output is on the counted supply in pd (15.2 nA in all); wake_settle 0.0425% worst at the 8 us wake (CI run of 2a49952) |
 | R9 no headroom at the bottom at ss_cold | channel prints out_min_v and inl at ss_cold; the crossings run | out_min_v 1.20 V at ss_cold and 0.97 V at the ss_bcs crossing, with inl at most 0.28% (doc/crossings.md, section 6) |
 
 ## 2. Review of the first channel
@@ -27,7 +29,7 @@ simulated from its extracted layout and the other blocks from their schematics.
 | L1 the CTIA draws 30 uA where the specification budgets 20 | load and its cascode scaled to 20x the bias replica (spice/ctia_amp.spice); M1 unchanged, gm 0.50 / 0.42 / 0.36 mS (ss_cold / tt / ff_hot, .op of the ctia_noise bench). The release dummies were then retrimmed on the extracted core (L3) | active_current; ctia_pm, ctia_noise and inl at every corner | active_current 68.3 uA at tt; ctia_pm 79.5 deg worst; ctia_noise 51.1 nV/rtHz worst; inl 0.24% worst |
 | L2 transient benches start from ngspice's transient fallback | every source that feeds the circuit is 0 V or 0 A at t = 0 (the detector bias, the 1 uA reference, the photocurrent and the csel levels ramp with the supplies), so all nodes at 0 V is the operating point, and channel, ratio, wake, pd and startup start from it with tran uic; the core supply comes up in the first 100 ns, before avdd (benches/rig.inc) | signoff's notes on those benches | no fallback note in the CI run. A separate finding of this work: dvdd_ok releases safe 64 to 191 mV of dvdd before a shifter can switch, so the pd, rst and drst shifters now take their command inverted and are read at yb, holding their safe level through the gap (doc/crossings.md, section 4). The gap was then closed by a trip set by a replica of a shifter: 1.5 to 4.9 mV at the seven corners, limit 10 |
 | L3 nonlinearity is set by the release instant, which extraction moves | the core drawn with each switch beside its dummy, fb and g kept apart (0.8 fF from the fb side to the g side after a vss shield over the reset switches); the g-side dummy retrimmed to 2.145u and the fb-side dummy to 1.1u on the extracted core (doc/design-notes.md, section 2) | inl at csel 0 to 3, every corner, extracted core | inl 0.08 to 0.24% over the 12 channel runs; 0.12 to 0.28% at the four crossings |
-| L4 dark pedestal from leakage into din at the hot corner | none needed for a row; din's diffusion kept small in the drawing | the mismatch run's pedestal at csel 0 (doc/crossings.md, section 5, schematic, before the retrim) | pedestal -0.022 to +0.034% FS over 20 samples at tt. The pedestal by corner and setting is for the datasheet, which is not built yet |
+| L4 dark pedestal from leakage into din at the hot corner | none needed for a row; din's diffusion kept small in the drawing | the mismatch run's pedestal at csel 0 (doc/crossings.md, section 5, extracted core); the dark record by corner and setting, and at tint 3 (make records) | pedestal -0.015 to +0.028% FS over 20 samples at tt (mismatch run at 8c5bd58). The datasheet (doc/datasheet.md, section 8 and section 17) gives the pedestal by corner and setting from the records run |
 
 ## 3. Repairs made with the first channel's review
 
@@ -38,3 +40,17 @@ table shows.
 |---|---|---|
 | each of the README's two commands sets itself up on a fresh machine | the Makefile makes build/venv (NumPy, matplotlib) for `make sim`, `make test` and the bench posts, and puts it first on PATH; .ci/run checks the tools and calls `make test` alone | the CI run of ef3ba3b in a fresh clone with an empty HOME; `make sim` in a fresh clone with an empty HOME |
 | netlists say what the circuit is now | the history in netlist comments (earlier dummy trims, earlier kicks and crowbar currents) moved to doc/design-notes.md, and every node-range comment uses the order ss_cold / tt / ff_hot | spice/ as committed |
+
+## 4. Review of the plan past the specification
+
+The plan past the specification was reviewed once more (findings B1 to B5), before the modes and
+the second channel were built. The table gives, for each finding, what was done and the run or
+test that shows it.
+
+| finding | what was done | shown by | state |
+|---|---|---|---|
+| B1 an over-ranged channel moves the other's read through a shared load bias | belongs to the second channel, which is not built: today's macro has one CTIA and one vbn | the crosstalk rows of the second channel, at every corner, with A at twice full scale | open with the second channel |
+| B2 a 5 us wake is not eight time constants of the bias | the wake bench run with the sequencer built for 5, 8 and 10 us at the three corners (`make wake-sweep`); WAKE set to 80 clocks, the shortest candidate with half the specification's margin; no start-up boost, since vbn's tail is set by its 1 uA and its gate area (doc/design-notes.md, section 1) | wake sweep (sweeps/wake.toml); wake_settle in CI at 80 clocks; the wake line at the crossings | wake_settle 0.0119 / 0.0172 / 0.0425% FS (ss_cold / tt / ff_hot) at 80 clocks in CI, against 0.2; 0.0096 to 0.0426% at the four crossings (doc/crossings.md, section 3); the sweep's 5 us candidate missed, 0.209% at tt and 0.706% at ff_hot (datasheet, section 12) |
+| B3 the CI budget was under-counted | the ratio bench cut to the two CTIA cores with their bias and drivers (12 to 14 core-seconds a run against about 290); the pd bench cut from 90 to 52 us; the hold-switch fault, which moves the model's figures, aimed at gain_tt (four channel runs at tt) instead of model_agree (twelve model runs); the dark, tint 3 corner and detector sweeps are make records targets | the CI time of a clean-clone run | make test took 1348 s (22.5 min) on 8 cores in the CI run of 2a49952, against 2722 s before; signoff/dhow_ramp.toml spec 966 s and faults 341 s, signoff/ctia_core.toml under 30 s. Every row kept its corners, settings and samples |
+| B4 the feedback factor falls as 1/Cdet | the channel and the CTIA's .noise run with a 2, 10 and 50 pF detector at each setting and corner, and the largest detector that keeps INL within 1% found per setting and corner (meas/detector.py, tests/test_detector.py) | the detector record (sweeps/detector.toml, `make records`) and its datasheet table (doc/datasheet.md, section 18) | INL at 50 pF 1.15 to 1.94% FS, over 1%, at every setting and corner; the largest detector is 24 to 43 pF by corner, 24 pF at csel 0 over every corner (make records run of commit 8c5bd58, extracted core). Within the 20 uA for the CTIA no circuit change raises it (doc/design-notes.md, section 2) |
+| B5 the integration-time steps were not powers of two | tint[1:0] of dhow_seq sets the end sample at t0 + 3 + 97 x 2^tint, registered at the reset release | seq_sim (rtl/dhow_seq_tb.sv): the window at each tint is exactly 97 x 2^tint clocks, a change of tint in the wake, inside a conversion, just after a release, between conversions and while en is low; rows seq_bench and seq_reset; inl_tint3 and gain_tint3 on the transistors at tt | seq_sim failures 0 and x_after_reset 0; inl_tint3 0.206% FS and gain_tint3 0.978 at tt, csel 0 (CI run of 2a49952); at the other corners 0.141 to 0.458% FS and 0.891 to 1.06 (records run of 8c5bd58). The datasheet lists the windows (section 17) |
