@@ -124,7 +124,7 @@ ranges and the channel's mismatch run are recorded in doc/crossings.md.
 
 Two commands cover the work:
 
-    make sim     # draws the CTIA core, builds the sequencer, runs the channel at tt at all four settings, writes build/sim/ramp.png
+    make sim     # draws the CTIA core, builds the sequencer, runs the channel at tt (four settings, and tint 3), writes build/sim/ramp.png
     make test    # unit tests of the measurements, then `signoff run` on every configuration in signoff/
 
 Both make the Python environment they need (build/venv, with NumPy and matplotlib) on first use.
