@@ -16,7 +16,7 @@ Vavdd avdd_s 0 {vdd}
 Ravdd avdd_s avdd 1
 
 * 1 uA through a PMOS mirror on the analog supply
-* Long devices keep the bench's own mirror quiet: its current noise is copied 30 times into the load.
+* Long devices keep the bench's own mirror quiet: its current noise is copied 20 times into the load.
 Iref mref 0 1u
 Xmref mref mref avdd avdd sg13_hv_pmos w=4u l=40u as=1.52p ad=1.52p ps=8.76u pd=8.76u
 Xmout ibias mref avdd avdd sg13_hv_pmos w=4u l=40u as=1.52p ad=1.52p ps=8.76u pd=8.76u
