@@ -29,20 +29,48 @@ $(VENV)/.done:
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy matplotlib
 	touch $@
 
-# Sequencer for d_cosim, and its builds at the wake sweep's candidate counts. seq_drive.inc names
-# every build in its wake-sweep branches, and signoff requires each named file to exist.
-WAKE_COUNTS := 50 80 100
-WAKE_VVPS   := $(foreach count,$(WAKE_COUNTS),$(BUILD_RTL)/wake_$(count)/dhow_seq_cosim.vvp)
-rtl: $(SEQ_VVP) $(WAKE_VVPS)
+# Sequencer for d_cosim (benches/seq_drive.inc), and the replaying benches' recordings of it
+REPLAY      := $(BUILD_RTL)/replay
+RECORD_SRC  := $(RTL_DIR)/dhow_seq.sv $(RTL_DIR)/dhow_seq_record.sv
+RECORD_STOP := 0:77700 1:115500 2:192900 3:348100
+REPLAYS     := $(foreach tint,0 1 2 3,$(REPLAY)/single_t$(tint).inc) $(REPLAY)/wake_50.inc \
+               $(REPLAY)/wake_100.inc $(REPLAY)/dual_drop.inc $(REPLAY)/dual_t0.inc
+rtl: $(SEQ_VVP) $(REPLAYS)
 
 # Top module dhow_seq_cosim, as d_cosim maps its ports in order
 $(SEQ_VVP): $(SEQ_SRC)
 	mkdir -p $(BUILD_RTL)
 	$(IVERILOG) -g2012 -s dhow_seq_cosim -o $@ $(SEQ_SRC)
 
-$(BUILD_RTL)/wake_%/dhow_seq_cosim.vvp: $(SEQ_SRC)
-	mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -s dhow_seq_cosim -P dhow_seq_cosim.WAKE=$* -o $@ $(SEQ_SRC)
+# The sequencer's outputs recorded for the benches that replay them (benches/rig.inc): en at
+# 2 us (2001 ns) as every replaying deck has it; four conversions of each tint in single mode,
+# the wake sweep's counts, and the two dual stimuli. A recording is a build product of
+# rtl/dhow_seq_record.sv, made again whenever the sequencer changes.
+.SECONDARY: $(REPLAY)/record_wake_50.vvp $(REPLAY)/record_wake_100.vvp
+$(REPLAY)/record.vvp: $(RECORD_SRC)
+	mkdir -p $(REPLAY)
+	$(IVERILOG) -g2012 -s dhow_seq_record -o $@ $(RECORD_SRC)
+
+$(REPLAY)/record_wake_%.vvp: $(RECORD_SRC)
+	mkdir -p $(REPLAY)
+	$(IVERILOG) -g2012 -s dhow_seq_record -P dhow_seq_record.WAKE=$* -o $@ $(RECORD_SRC)
+
+# single mode at each tint: the channel, dark, detector and wake benches
+$(REPLAY)/single_t%.inc: $(REPLAY)/record.vvp
+	vvp -n $< +out=$@ +en_ns=2001 +dual=0 +tint=$* \
+	    +stop_ns=$(patsubst $*:%,%,$(filter $*:%,$(RECORD_STOP))) > $@.log
+
+# the wake sweep's candidate counts, tint 0
+$(REPLAY)/wake_%.inc: $(REPLAY)/record_wake_%.vvp
+	vvp -n $< +out=$@ +en_ns=2001 +dual=0 +tint=0 +stop_ns=77700 > $@.log
+
+# benches/dual.sp: dual from the start, dropped 9 clocks after the first end sample
+$(REPLAY)/dual_drop.inc: $(REPLAY)/record.vvp
+	vvp -n $< +out=$@ +en_ns=2001 +dual=1 +dual_off_ns=21200 +stop_ns=60000 > $@.log
+
+# benches/crosstalk.sp: dual throughout, six conversions
+$(REPLAY)/dual_t0.inc: $(REPLAY)/record.vvp
+	vvp -n $< +out=$@ +en_ns=2001 +dual=1 +stop_ns=152000 > $@.log
 
 # Layout of the CTIA core (klayout.db with the kit's PCells)
 layout: $(LAYOUT_GDS)

@@ -31,10 +31,10 @@ Vstep step_n 0 pwl(0 0 {t_rel-10n} 0 {t_rel-8n} 1m {t_rel-6n} 0 {t_rel-4n} 1m {t
 + {t_rel+194n} 0 {t_rel+196n} 1m {t_rel+198n} 0 {t_rel+200n} 1m {t_rel+202n} 0)
 Rstep step_n 0 1meg
 
-.save time v(xdut.out) v(vout) v(din) v(vdet) i(vmeas) i(vavdd) v(xdut.rst_h) v(xdut.top_r_h)
-+ v(xdut.top_e_h) v(held0) v(held1) v(csel_n) v(tint_n) v(xdut.pd_h) v(xdut.xsh.xnet.g_az)
-+ v(xdut.xsh.xnet.g_or) v(xdut.xsh.xnet.g_oe) v(xdut.xsh.xnet.g_ir) v(xdut.xsh.xnet.g_ie)
-+ v(xdut.xsh.xnet.tr) v(xdut.xsh.xnet.te)
+.save time v(xdut.xcore.out) v(vout) v(din) v(vdet) i(vmeas) i(vavdd) v(xdut.rst_h) v(xdut.top_r_h)
++ v(xdut.top_e_h) v(held0) v(held1) v(csel_n) v(tint_n) v(xdut.pd_h) v(xdut.xcore.xhold.g_az)
++ v(xdut.xcore.xsh_a.g_or) v(xdut.xcore.xsh_a.g_oe) v(xdut.xcore.xsh_a.g_ir) v(xdut.xcore.xsh_a.g_ie)
++ v(xdut.xcore.xsh_a.tr) v(xdut.xcore.xsh_a.te)
 
 .tran 1n {t_stop} 0 20n uic
 
@@ -42,6 +42,6 @@ Rstep step_n 0 1meg
 run
 set wr_singlescale
 set wr_vecnames
-wrdata channel.txt v(xdut.out) v(vout) v(din) v(vdet) i(vmeas) i(vavdd) v(xdut.rst_h) v(xdut.top_r_h) v(xdut.top_e_h) v(held0) v(held1) v(csel_n) v(tint_n) v(xdut.pd_h) v(xdut.xsh.xnet.g_az) v(xdut.xsh.xnet.g_or) v(xdut.xsh.xnet.g_oe) v(xdut.xsh.xnet.g_ir) v(xdut.xsh.xnet.g_ie) v(xdut.xsh.xnet.tr) v(xdut.xsh.xnet.te)
+wrdata channel.txt v(xdut.xcore.out) v(vout) v(din) v(vdet) i(vmeas) i(vavdd) v(xdut.rst_h) v(xdut.top_r_h) v(xdut.top_e_h) v(held0) v(held1) v(csel_n) v(tint_n) v(xdut.pd_h) v(xdut.xcore.xhold.g_az) v(xdut.xcore.xsh_a.g_or) v(xdut.xcore.xsh_a.g_oe) v(xdut.xcore.xsh_a.g_ir) v(xdut.xcore.xsh_a.g_ie) v(xdut.xcore.xsh_a.tr) v(xdut.xcore.xsh_a.te)
 .endc
 .end

@@ -26,7 +26,7 @@ Vpwd pd_s 0 0
 Rpwd pd_s pd 1k
 Vpwdb pdb_s 0 {vdd}
 Rpwdb pdb_s pdb 1k
-Xbias avdd 0 ibias pd pdb vbp vcp vcn vbn vbsh vcm bias_gen
+Xbias avdd 0 ibias pd pdb vbp vcp vcn vbn vbsh vcm avdd 0 vcp_b vcn_b vbn_b bias_gen
 
 * detector bias and photodiode (no photocurrent): 2 pF, 1 GOhm
 Vdet vdet_s 0 {vdet_v}

@@ -20,7 +20,7 @@ Vpwd pd_s 0 0
 Rpwd pd_s pd 1k
 Vpwdb pdb_s 0 {vdd}
 Rpwdb pdb_s pdb 1k
-Xbias avdd 0 ibias pd pdb vbp vcp vcn vbn vbsh vcm bias_gen
+Xbias avdd 0 ibias pd pdb vbp vcp vcn vbn vbsh vcm avdd 0 vcp_b vcn_b vbn_b bias_gen
 
 * amplifier at its reset operating point
 * Bench-only DC path: 1 TH from out to g sets the operating point and is open at every analysed

@@ -26,7 +26,7 @@ Vpwd pd_s 0 0
 Rpwd pd_s pd 1k
 Vpwdb pdb_s 0 {vdd}
 Rpwdb pdb_s pdb 1k
-Xbias avdd 0 ibias pd pdb vbp vcp vcn vbn vbsh vcm bias_gen
+Xbias avdd 0 ibias pd pdb vbp vcp vcn vbn vbsh vcm avdd 0 vcp_b vcn_b vbn_b bias_gen
 
 Xamp avdd 0 g out vbp vcp vcn vbn ctia_amp
 .ends amp_rig

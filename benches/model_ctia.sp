@@ -32,7 +32,7 @@ Vpwd pd_s 0 pwl(0 0 {t_avdd} {vdd} {t_pd} {vdd} {t_pd+edge} 0)
 Rpwd pd_s pd 1k
 Vpwdb pdb_s 0 pwl(0 0 {t_pd} 0 {t_pd+edge} {vdd})
 Rpwdb pdb_s pdb 1k
-Xbias avdd 0 ibias pd pdb vbp vcp vcn vbn vbsh vcm bias_gen
+Xbias avdd 0 ibias pd pdb vbp vcp vcn vbn vbsh vcm avdd 0 vcp_b vcn_b vbn_b bias_gen
 
 * detector bias and photodiode: current source, 2 pF, 1 GOhm
 Vdet vdet_s 0 pwl(0 0 {t_avdd} 1.0)

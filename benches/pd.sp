@@ -21,7 +21,7 @@ dhow-ramp power-down current: en low, dvdd present, absent and late
 .param t_stop=52u
 .param avdd_from=0 t_avdd=10u t_dvdd=30u
 .param dvdd_from=0 dvdd_to=1
-.include rig.inc
+.include rig_cosim.inc
 
 .save time i(vavdd)
 .tran 20n {t_stop} 0 100n uic

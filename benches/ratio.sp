@@ -44,7 +44,7 @@ Xsb1 avdd vss sel1 sel1b dhow_inv
 Xsb2 avdd vss sel2 sel2b dhow_inv
 Xsb3 avdd vss sel3 sel3b dhow_inv
 
-Xbias avdd vss ibias pd pdb vbp vcp vcn vbn vbsh vcm bias_gen
+Xbias avdd vss ibias pd pdb vbp vcp vcn vbn vbsh vcm avdd vss vcp_b vcn_b vbn_b bias_gen
 Xctia avdd vss din vdet g out out vbp vcp vcn vbn sel0 sel1 sel2 sel3 sel0b sel1b sel2b sel3b
 + rst_h rst_hb drst_h drst_hb ctia_core
 

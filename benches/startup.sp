@@ -27,7 +27,7 @@ Vpwd pd_s 0 0
 Rpwd pd_s pd 1k
 Rpwdb avdd pdb 1k
 
-Xbias avdd 0 ibias pd pdb vbp vcp vcn vbn vbsh vcm bias_gen
+Xbias avdd 0 ibias pd pdb vbp vcp vcn vbn vbsh vcm avdd 0 vcp_b vcn_b vbn_b bias_gen
 
 * CTIA in reset at csel 3 (its gates from avdd through 1k), detector bias and photodiode
 Rrst  avdd rst   1k

@@ -10,7 +10,7 @@ dhow-ramp wake-up: en rising, three conversions at full scale
 .include rig.inc
 .param t_stop={t_en + 0.6u + t_wake + 3*t_conv}   $ three conversions after the wake
 
-.save time v(xdut.out) v(vout) v(din) v(vdet) i(vmeas) i(vavdd) v(xdut.rst_h) v(xdut.top_r_h)
+.save time v(xdut.xcore.out) v(vout) v(din) v(vdet) i(vmeas) i(vavdd) v(xdut.rst_h) v(xdut.top_r_h)
 + v(xdut.top_e_h) v(held0) v(held1) v(csel_n) v(xdut.pd_h)
 
 .tran 2n {t_stop} 0 20n uic
@@ -19,6 +19,6 @@ dhow-ramp wake-up: en rising, three conversions at full scale
 run
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(xdut.out) v(vout) v(din) v(vdet) i(vmeas) i(vavdd) v(xdut.rst_h) v(xdut.top_r_h) v(xdut.top_e_h) v(held0) v(held1) v(csel_n) v(xdut.pd_h)
+wrdata wake.txt v(xdut.xcore.out) v(vout) v(din) v(vdet) i(vmeas) i(vavdd) v(xdut.rst_h) v(xdut.top_r_h) v(xdut.top_e_h) v(held0) v(held1) v(csel_n) v(xdut.pd_h)
 .endc
 .end

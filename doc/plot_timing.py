@@ -48,7 +48,7 @@ def netlist(path):
 
 
 def main(path, target, run):
-    names = ["time", "v(xdut.out)", "v(vout)"] + [name for name, _ in CONTROLS + HELD]
+    names = ["time", "v(xdut.xcore.out)", "v(vout)"] + [name for name, _ in CONTROLS + HELD]
     table = read_table(path, names + ["v(csel_n)"], minimum_rows=100)
     reads = conversion.reads(table)
     time = table["time"]
@@ -71,7 +71,7 @@ def main(path, target, run):
     controls.set_ylabel("avdd level", fontsize=8)
     stacked(held, micro, HELD, part, logic)
     held.set_ylabel("dvdd level", fontsize=8)
-    analog.plot(micro, part["v(xdut.out)"], lw=1.0, label="out (CTIA output)")
+    analog.plot(micro, part["v(xdut.xcore.out)"], lw=1.0, label="out (CTIA output)")
     analog.plot(micro, part["v(vout)"], lw=1.0, label="vout")
     analog.set_ylabel("V")
     analog.set_xlabel("time (us)")

@@ -4,7 +4,7 @@
 source /opt/signoff/sdc.tcl
 
 set clk_period 100.0
-set inputs  [get_ports {rst_n en tint*}]
+set inputs  [get_ports {rst_n en tint* dual}]
 set outputs [all_outputs]
 
 # 10 MHz from the MCU; its jitter as the least uncertainty signoff takes for a block
@@ -26,9 +26,9 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.030 $outputs
 
 # Inputs: MCU registers on the same clock; their clock-to-output and wire within 20% of the
-# period, and no credit at the early end. tint is static, but it is timed like the others rather
-# than cut as a false path: it is registered at each reset release, and an MCU write on a clock
-# edge must reach that register whole.
+# period, and no credit at the early end. tint and dual are static, but they are timed like the
+# others rather than cut as false paths: they are registered on clock edges (dual on every one,
+# for pd_b), and an MCU write on a clock edge must reach those registers whole.
 set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max [expr {0.2 * $clk_period}] $inputs
 set_input_delay {*}$outside -min 0.0 $inputs

@@ -14,10 +14,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from meas import conversion, ramp  # noqa: E402
 from meas.wavefile import MeasureError, print_figure, read_table, run_post  # noqa: E402
 
-GATES = {"az": "v(xdut.xsh.xnet.g_az)", "out_r": "v(xdut.xsh.xnet.g_or)", "out_e": "v(xdut.xsh.xnet.g_oe)",
-         "in_r": "v(xdut.xsh.xnet.g_ir)", "in_e": "v(xdut.xsh.xnet.g_ie)"}
+GATES = {"az": "v(xdut.xcore.xhold.g_az)", "out_r": "v(xdut.xcore.xsh_a.g_or)", "out_e": "v(xdut.xcore.xsh_a.g_oe)",
+         "in_r": "v(xdut.xcore.xsh_a.g_ir)", "in_e": "v(xdut.xcore.xsh_a.g_ie)"}
 CONFLICTS = [("az", "out_r"), ("az", "out_e"), ("out_r", "out_e"), ("in_r", "out_r"), ("in_e", "out_e")]
-PLATES = ["v(xdut.xsh.xnet.tr)", "v(xdut.xsh.xnet.te)"]
+PLATES = ["v(xdut.xcore.xsh_a.tr)", "v(xdut.xcore.xsh_a.te)"]
 
 
 def main(folder):

@@ -20,15 +20,21 @@ from . import ramp
 from .wavefile import MeasureError, read_table
 
 READ_COLUMNS = ["time", "v(vout)", "v(xdut.rst_h)", "v(xdut.top_r_h)", "v(xdut.top_e_h)", "v(held0)", "v(held1)"]
-COLUMNS = READ_COLUMNS + ["v(xdut.out)", "v(din)", "v(vdet)", "i(vmeas)", "i(vavdd)", "v(csel_n)"]
+COLUMNS = READ_COLUMNS + ["v(xdut.xcore.out)", "v(din)", "v(vdet)", "i(vmeas)", "i(vavdd)", "v(csel_n)"]
 UNIT_CF = 0.25e-12      # F, csel 0
 PERIOD = 100e-9         # s, clk
 
-# dhow_seq's counts in clocks; WAKE must equal benches/rig.inc's wake_clocks
+# dhow_seq's counts in clocks; WAKE must equal benches/rig_base.inc's wake_clocks
 WAKE = 80               # pd release to reset release
 RESET_SAMPLE = 3        # reset release to the reset sample
 WINDOW = 97             # reset sample to the end sample at tint 0
 READS = 66              # end sample to the next reset release
+B_READS = 68            # channel B's re-zero and two reads, added in dual mode
+DECIDE = 61             # end sample to the next conversion's mode decision (B_READS later in dual mode)
+MODE_WAIT = WAKE        # added before the next release when that conversion's mode differs
+
+# End sample to the rise of held for each read; B's are A's moved by B_READS
+HELD_RISE = {"a_reset": 15, "a_end": 49, "b_reset": 15 + B_READS, "b_end": 49 + B_READS}
 
 
 @dataclasses.dataclass
@@ -65,9 +71,31 @@ def end_sample_clocks(tint):
     return RESET_SAMPLE + WINDOW * 2 ** tint
 
 
-def period_clocks(tint):
-    """Clocks from one reset release to the next at an integration-time setting."""
-    return end_sample_clocks(tint) + READS
+def period_clocks(tint, dual=False, mode_change=False):
+    """Clocks from one reset release to the next at an integration-time setting and mode. When
+    the next conversion's mode differs, pd_b moves at the decision and the release waits
+    MODE_WAIT clocks more, a whole wake of the bias."""
+    if dual not in (False, True):
+        raise MeasureError(f"dual {dual!r} is not a mode of 0 or 1")
+    if mode_change not in (False, True):
+        raise MeasureError(f"mode_change {mode_change!r} is not 0 or 1")
+    return end_sample_clocks(tint) + READS + (B_READS if dual else 0) + (MODE_WAIT if mode_change else 0)
+
+
+def decision_clocks(tint, dual=False):
+    """Clocks from reset release to the edge where az turns on after the last read: there dual
+    sets the next conversion's mode, and pd_b moves if that mode differs."""
+    if dual not in (False, True):
+        raise MeasureError(f"dual {dual!r} is not a mode of 0 or 1")
+    return end_sample_clocks(tint) + DECIDE + (B_READS if dual else 0)
+
+
+def held_clocks(tint, read):
+    """Clocks from reset release to the rise of held for a read (a_reset, a_end, b_reset or
+    b_end; B's in dual conversions only)."""
+    if read not in HELD_RISE:
+        raise MeasureError(f"{read!r} is not a read of {', '.join(HELD_RISE)}")
+    return end_sample_clocks(tint) + HELD_RISE[read]
 
 
 def marker(table, name):
@@ -117,7 +145,7 @@ def analyse(path, after=0.0):
 
     capacitance = UNIT_CF * 2 ** setting(table)
     charge = ramp.charge(time, table["i(vmeas)"], reset_sample, end_sample)
-    out = table["v(xdut.out)"]
+    out = table["v(xdut.xcore.out)"]
     slope, _, residual = ramp.line_fit(time, out, release, end_sample)
     inl = 100.0 * float(np.max(np.abs(residual))) / ramp.FULL_SCALE
 

@@ -3,16 +3,22 @@
 # ------------------------------------------------------------------------------------------
 """Command bench of the real-number model. At the corner and setting that signoff sets, it
 simulates the CTIA core and the S/H in short block runs (benches/model_ctia.sp,
-benches/model_sh.sp), reads the model's parameters from them, runs the model with the
-sequencer in Icarus through one full-scale conversion at tint 0, runs the transistor channel's
-own conversion (benches/channel.sp, at its default tint 0), and prints end_err_pct: the
-difference of the model's reset-minus-end read from the transistors', in % of 1.2 V. Any failed
-simulation or measurement exits non-zero.
+benches/model_sh.sp), reads the model's parameters from them, and compares the model with the
+transistors of benches/dual.sp (tint 0, both channels at full scale): a dual conversion, then a
+single one. The model runs with the sequencer in Icarus twice, dual from the start and single,
+each to its first conversion. end_err_pct is the worse of channel A's two differences of the
+model's reset-minus-end read from the transistors' (dual and single), end_err_b_pct channel B's,
+in % of 1.2 V. Channel B takes channel A's parameters: the two cores are one drawn netlist on
+equal bias branches, and the corners draw no mismatch. The bench also prints the transistor
+run's dual-mode figures (meas/dual.py: each channel's gain against the single-mode gain, INL,
+supply current per mode, switch overlap), which the dual-mode rows read, so that one run of the
+two-channel core serves both. Any failed simulation or measurement exits non-zero.
 
 Run from the project's root with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
 SIGNOFF_CSEL set, as signoff does."""
 
 import json
+import math
 import os
 import re
 import subprocess
@@ -22,19 +28,19 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from meas import conversion, model_params, ramp  # noqa: E402
+from meas import conversion, dual, model_params, ramp  # noqa: E402
 from meas.wavefile import MeasureError, print_figure, read_table  # noqa: E402
 
 # Leaf cells come from signoff's netlist, so a deck's own copies are left out.
-LEAF_FILES = {"ctia_amp.spice", "ctia_net.spice", "ctia_core.spice", "sh_amp.spice", "sh.spice",
-              "bias_gen.spice", "dvdd_ok.spice", "lvlshift.spice"}
+LEAF_FILES = {"ctia_amp.spice", "ctia_net.spice", "ctia_core.spice", "sh_amp.spice", "sh_gates.spice",
+              "sh_pair.spice", "sh_hold.spice", "bias_gen.spice", "dvdd_ok.spice", "lvlshift.spice"}
 MODEL_SOURCES = ["rtl/dhow_seq.sv", "model/dhow_ramp_rnm.sv", "model/dhow_ramp_tb.sv"]
 UNIT_CF = 0.25e-12          # F, csel 0
 CLOCK_NS = 1e9 * conversion.PERIOD
 EN_RISE_NS = 2001.0         # the channel bench's en crossing half of dvdd
 AVDD_RAMP_NS = 1000.0       # the channel bench's supply and photocurrent ramp
 # The channel bench's first reset release: the two synchroniser edges and pd release fall on the
-# clock edges at 2.05, 2.15 and 2.25 us, then the wake (conversion.WAKE, rig.inc's wake_clocks).
+# clock edges at 2.05, 2.15 and 2.25 us, then the wake (conversion.WAKE, rig_base.inc's wake_clocks).
 FIRST_RELEASE_NS = 2250.0 + conversion.WAKE * CLOCK_NS
 SH_LEVEL_STEP = 0.3         # V, copy b's reset level below copy a's
 SIM_TIMEOUT = 1800          # s, one ngspice or Icarus run
@@ -117,9 +123,9 @@ def overrides(parameters, setting):
     return ",".join(f".{names.get(name, name)}({value:.9e})" for name, value in parameters.items())
 
 
-def run_us(tint=0):
+def run_us(tint=0, dual=False):
     """The channel bench's stop time (us): one conversion and 350 ns past the next release."""
-    return (FIRST_RELEASE_NS + conversion.period_clocks(tint) * CLOCK_NS + 350.0) / 1000.0
+    return (FIRST_RELEASE_NS + conversion.period_clocks(tint, dual) * CLOCK_NS + 350.0) / 1000.0
 
 
 def stimulus_channel(current, tint=0):
@@ -128,19 +134,24 @@ def stimulus_channel(current, tint=0):
             (run_us(tint) * 1000.0, current, 1)]
 
 
-def run_model(parameters, setting, points, stop_us, folder, name="model", tint=0):
-    """Runs the sequencer with the model on a stimulus; returns each conversion's reads."""
+def run_model(parameters, setting, points, stop_us, folder, name="model", tint=0, dual=False, csel_b=None):
+    """Runs the sequencer with the model on a stimulus; returns each conversion's reads of
+    channel A and each dual conversion's reads of channel B. A point is (time_ns, current_a, en)
+    or (time_ns, current_a, en, current_b); channel B takes A's setting unless csel_b is given."""
     folder = Path(folder)
     stimulus = folder / f"{name}_stimulus.txt"
-    stimulus.write_text("".join(f"{t:.3f} {i:.9e} {en}\n" for t, i, en in points))
+    stimulus.write_text("".join(" ".join([f"{point[0]:.3f}", f"{point[1]:.9e}", f"{point[2]}"]
+                                         + [f"{current:.9e}" for current in point[3:]]) + "\n"
+                                for point in points))
     binary = folder / f"{name}.vvp"
     define = f"-DRNM_PARAMS={overrides(parameters, setting)}"
     subprocess.run(["iverilog", "-g2012", "-s", "dhow_ramp_tb", define, "-o", str(binary),
                     *[str(ROOT / source) for source in MODEL_SOURCES]],
                    check=True, timeout=SIM_TIMEOUT, capture_output=True)
     result = subprocess.run(["vvp", "-n", str(binary), f"+stimulus={stimulus}", f"+csel={setting}",
-                             f"+tint={tint}", f"+stop_us={stop_us}"], capture_output=True, text=True,
-                            timeout=SIM_TIMEOUT)
+                             f"+tint={tint}", f"+stop_us={stop_us}", f"+dual={int(bool(dual))}",
+                             f"+csel_b={setting if csel_b is None else csel_b}"],
+                            capture_output=True, text=True, timeout=SIM_TIMEOUT)
     (folder / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "conversions" not in result.stdout:
         raise SimulationError(f"model run {name}: exit {result.returncode}, {result.stderr.strip()[:200]}")
@@ -148,19 +159,31 @@ def run_model(parameters, setting, points, stop_us, folder, name="model", tint=0
 
 
 def parse_reads(text):
-    """Reads printed by the model's testbench: [(reset_time_s, reset_v, end_v, charge_c)]."""
-    reads, count = [], None
+    """Reads printed by the model's testbench, channel A's and channel B's, each
+    [(reset_time_s, reset_v, end_v, charge_c)]. A garbled read line, or a count that does not
+    match the lines printed, fails."""
+    reads = {"read": [], "read_b": []}
+    counts = {}
     for line in text.splitlines():
         words = line.split()
-        if words[:1] == ["read"]:
-            if len(words) != 6 or int(words[1]) != len(reads):
+        if words[:1] in (["read"], ["read_b"]):
+            found = reads[words[0]]
+            try:
+                values = [float(word) for word in words[2:]]
+                if len(words) != 6 or int(words[1]) != len(found) or not all(map(math.isfinite, values)):
+                    raise ValueError
+                found.append((values[0] * 1e-9, values[1], values[2], values[3]))
+            except ValueError:
+                raise MeasureError(f"unreadable model line: {line!r}") from None
+        elif words[:1] in (["conversions"], ["conversions_b"]):
+            if len(words) != 2 or not words[1].isdigit() or words[0] in counts:
                 raise MeasureError(f"unreadable model line: {line!r}")
-            reads.append((float(words[2]) * 1e-9, float(words[3]), float(words[4]), float(words[5])))
-        elif words[:1] == ["conversions"]:
-            count = int(words[1])
-    if count is None or count != len(reads):
-        raise MeasureError(f"the model run reports {count} conversions and prints {len(reads)}")
-    return reads
+            counts[words[0]] = int(words[1])
+    for channel, count in (("read", "conversions"), ("read_b", "conversions_b")):
+        if counts.get(count) != len(reads[channel]):
+            raise MeasureError(f"the model run reports {counts.get(count)} {count} and prints "
+                               f"{len(reads[channel])} {channel} lines")
+    return reads["read"], reads["read_b"]
 
 
 # ------------------------------------------------------------------------------------------
@@ -180,13 +203,29 @@ def block_parameters(folder, header, netlist, setting):
     return parameters
 
 
-def transistor_difference(folder, header, netlist):
-    """Reset-minus-end read of the transistor channel's own conversion (V)."""
-    deck = assemble("benches/channel.sp", folder, header, netlist)
+def transistor_run(folder, header, netlist):
+    """benches/dual.sp's waveform: the table of its dual conversion, then its single one."""
+    deck = assemble("benches/dual.sp", folder, header, netlist)
     ngspice(deck, folder)
-    table = read_table(Path(folder) / "channel.txt", conversion.READ_COLUMNS, minimum_rows=100)
-    reads = conversion.reads(table)
-    return reads.reset_level - reads.end_level
+    return read_table(Path(folder) / "dual.txt", dual.COLUMNS + list(dual.GATES.values()), minimum_rows=100)
+
+
+def transistor_differences(table, setting):
+    """Reset-minus-end reads (V) of channel A and B in the dual conversion and of A in the
+    single one."""
+    settings = {"a": setting, "b": setting}
+    both, alone = dual.conversion(table, 0, settings), dual.conversion(table, 1, settings)
+    if not both.dual or alone.dual:
+        raise MeasureError("benches/dual.sp must give a dual conversion, then a single one")
+    return {"a": both.channels["a"].difference, "b": both.channels["b"].difference,
+            "single": alone.channels["a"].difference}
+
+
+def stimulus_dual(current, tint=0):
+    """benches/dual.sp's input: both photocurrents ramped with the supply, en at 2 us."""
+    stop = run_us(tint, dual=True) * 1000.0
+    return [(0.0, 0.0, 0, 0.0), (AVDD_RAMP_NS, current, 0, current), (EN_RISE_NS, current, 1, current),
+            (stop, current, 1, current)]
 
 
 def main():
@@ -197,17 +236,26 @@ def main():
 
     parameters = block_parameters(folder, header, netlist, setting)
     (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
-    reads = run_model(parameters, setting, stimulus_channel(current), run_us(), folder)
-    if not reads:
-        raise MeasureError("the model made no conversion")
-    model = reads[0][1] - reads[0][2]
-    transistors = transistor_difference(folder, header, netlist)
-    error = 100.0 * (model - transistors) / ramp.FULL_SCALE
+    reads_a, reads_b = run_model(parameters, setting, stimulus_dual(current), run_us(dual=True), folder,
+                                 name="model_dual", dual=True)
+    single, _ = run_model(parameters, setting, stimulus_channel(current), run_us(), folder)
+    if not reads_a or not reads_b or not single:
+        raise MeasureError("the model made no dual conversion or no single one")
+    model = {"a": reads_a[0][1] - reads_a[0][2], "b": reads_b[0][1] - reads_b[0][2],
+             "single": single[0][1] - single[0][2]}
+    table = transistor_run(folder, header, netlist)
+    transistors = transistor_differences(table, setting)
+    error = {key: 100.0 * (model[key] - transistors[key]) / ramp.FULL_SCALE for key in model}
 
-    print_figure("end_err_pct", abs(error))
-    print_figure("end_err_signed_pct", error)
-    print_figure("difference_model_v", model)
-    print_figure("difference_transistors_v", transistors)
+    print_figure("end_err_pct", ramp.worst([abs(error["a"]), abs(error["single"])]))
+    print_figure("end_err_b_pct", abs(error["b"]))
+    for key, label in (("a", "dual_a"), ("b", "dual_b"), ("single", "single")):
+        print_figure(f"end_err_{label}_signed_pct", error[key])
+        print_figure(f"difference_model_{label}_v", model[key])
+        print_figure(f"difference_transistors_{label}_v", transistors[key])
+    # the transistor run's own figures: the dual-mode rows of the project's configuration
+    for name, value in dual.dual_then_single(table).items():
+        print_figure(name, value)
     for name, scale, unit in [("CF", 1e12, "pf"), ("V_RESET", 1, "v"), ("STEP", 1e3, "mv"),
                               ("TAU", 1e9, "ns"), ("I_LEAK", 1e12, "pa"), ("V_LOW", 1, "v"),
                               ("TAU_WAKE", 1e6, "us"), ("GAIN_R", 1, ""), ("GAIN_E", 1, ""),

@@ -122,7 +122,7 @@ def main():
     parameters = model_bench.block_parameters(folder, header, netlist, setting)
 
     points, stop_us = transfer_points(current, tint)
-    reads = model_bench.run_model(parameters, setting, points, stop_us, folder, "transfer", tint)
+    reads, _ = model_bench.run_model(parameters, setting, points, stop_us, folder, "transfer", tint)
     figures = transfer_figures(reads, capacitance)
     with open(folder / "transfer.csv", "w") as table:
         table.write("level,charge_c,reset_v,end_v\n")
@@ -130,7 +130,7 @@ def main():
             table.write(f"{level:.3f},{read[3]:.6e},{read[1]:.6f},{read[2]:.6f}\n")
 
     points, stop_us = burst_points(current, tint)
-    reads = model_bench.run_model(parameters, setting, points, stop_us, folder, "burst", tint)
+    reads, _ = model_bench.run_model(parameters, setting, points, stop_us, folder, "burst", tint)
     figures["burst_spread_pct"] = burst_spread(reads, capacitance)
     with open(folder / "burst.csv", "w") as table:
         table.write("reset_time_s,charge_c,reset_v,end_v\n")

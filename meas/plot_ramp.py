@@ -29,9 +29,9 @@ def main(folder, target, run):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
     for path in runs:
         result = conversion.analyse(path)
-        table = read_table(path, ["time", "v(xdut.out)", "v(csel_n)"], minimum_rows=100)
-        grid, values = ramp.uniform(table["time"], table["v(xdut.out)"], result.release, result.end_sample)
-        _, _, residual = ramp.line_fit(table["time"], table["v(xdut.out)"], result.release, result.end_sample)
+        table = read_table(path, ["time", "v(xdut.xcore.out)", "v(csel_n)"], minimum_rows=100)
+        grid, values = ramp.uniform(table["time"], table["v(xdut.xcore.out)"], result.release, result.end_sample)
+        _, _, residual = ramp.line_fit(table["time"], table["v(xdut.xcore.out)"], result.release, result.end_sample)
         label = f"csel {conversion.setting(table)} ({result.capacitance * 1e12:g} pF)"
         top.plot(1e6 * (grid - grid[0]), values, label=label)
         bottom.plot(1e6 * (grid - grid[0]), 100 * residual / ramp.FULL_SCALE, label=label)

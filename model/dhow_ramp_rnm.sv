@@ -7,7 +7,9 @@
 // benches/model_ctia.sp on ctia_core with bias_gen, benches/model_sh.sp on sh
 // with bias_gen). Defaults are the typical corner's, from the model bench's runs at tt
 // of commit ffa7ba9 (V_SOFT read from the csel 0 run's waveform, I_LEAK and V_LOW from the
-// csel 0 run); csel n uses the entries ending in n.
+// csel 0 run); csel n uses the entries ending in n. Channel B is a second placement of the same
+// CTIA core, so its own entries (suffix _B) default to A's; its pair is matched to A's on the
+// same hold amplifier and reads through the same GAIN and OFFS entries.
 //
 //   name       unit  block run    meaning
 //   V_PD       V     ctia         CTIA output in power-down
@@ -26,6 +28,14 @@
 //   V_IDLE     V     sh           vout with az on (hold amplifier in unity gain)
 //   TAU_READ   s     sh           settling of vout at the start of a read
 //   V_OFF      V     sh           vout in power-down (output parked)
+//   V_RESET_B  V     ctia         channel B: CTIA output in reset, settled
+//   TAU_WAKE_B s     ctia         channel B: settling of the reset level after pd_b release
+//   V_LOW_B    V     ctia         channel B: lowest CTIA output
+//   V_SOFT_B   V     ctia         channel B: width of the output's bend into V_LOW_B
+//   I_LEAK_B   A     ctia         channel B: leakage into din_b
+//   CF_Bn      F     ctia         channel B: feedback capacitance at csel_b n
+//   STEP_Bn    V     ctia         channel B: output step at reset release, csel_b n
+//   TAU_Bn     s     ctia         channel B: integrating loop's lag, csel_b n
 
 module dhow_ramp_rnm #(
   parameter real V_PD     = 1.106,
@@ -53,16 +63,33 @@ module dhow_ramp_rnm #(
   parameter real V_IDLE   = 1.649,
   parameter real TAU_READ = 82e-9,
   parameter real V_OFF    = 0.0,
+  parameter real V_RESET_B  = V_RESET,
+  parameter real TAU_WAKE_B = TAU_WAKE,
+  parameter real V_LOW_B    = V_LOW,
+  parameter real V_SOFT_B   = V_SOFT,
+  parameter real I_LEAK_B   = I_LEAK,
+  parameter real CF_B0    = CF0,
+  parameter real CF_B1    = CF1,
+  parameter real CF_B2    = CF2,
+  parameter real CF_B3    = CF3,
+  parameter real STEP_B0  = STEP0,
+  parameter real STEP_B1  = STEP1,
+  parameter real STEP_B2  = STEP2,
+  parameter real STEP_B3  = STEP3,
+  parameter real TAU_B0   = TAU0,
+  parameter real TAU_B1   = TAU1,
+  parameter real TAU_B2   = TAU2,
+  parameter real TAU_B3   = TAU3,
   parameter real AVDD_MIN = 2.9,     // V, analog supply range's floor less 0.1 V
   parameter real DVDD_MIN = 0.6,     // V, dvdd_ok's trip
   parameter real IBIAS_MIN = 0.5e-6, // A, half the bench's bias current
   parameter real DT_NS    = 5.0      // ns, integration step
 ) (
-  input  real  avdd,    // V
-  input  real  dvdd,    // V
-  input  real  vdet,    // V, detector bias; held at din, never reaches out
-  input  real  ibias,   // A, into the ibias pin
-  input  real  i_din,   // A, photocurrent drawn from din
+  input  real  avdd,     // V
+  input  real  dvdd,     // V
+  input  real  vdet,     // V, detector bias; held at din and din_b, never reaches out
+  input  real  ibias,    // A, into the ibias pin
+  input  real  i_din,    // A, photocurrent drawn from din
   input  logic csel0,
   input  logic csel1,
   input  logic pd,
@@ -75,70 +102,135 @@ module dhow_ramp_rnm #(
   input  logic in_e,
   input  logic out_e,
   input  logic az,
-  output real  vout,    // V, hold amplifier output
-  output real  v_ctia   // V, CTIA output (internal node out, for plots)
+  input  real  i_din_b,  // A, photocurrent drawn from din_b
+  input  logic csel_b0,
+  input  logic csel_b1,
+  input  logic pd_b,
+  input  logic top_r_b,
+  input  logic in_r_b,
+  input  logic out_r_b,
+  input  logic top_e_b,
+  input  logic in_e_b,
+  input  logic out_e_b,
+  output real  vout,     // V, hold amplifier output
+  output real  v_ctia,   // V, channel A's CTIA output (internal node out, for plots)
+  output real  v_ctia_b  // V, channel B's CTIA output
 );
 
   localparam real DT = DT_NS * 1e-9;
+  localparam int  A  = 0;
+  localparam int  B  = 1;
 
   // ------------------------------------------------------------
   // Supplies and power-down
   // ------------------------------------------------------------
-  // dvdd below dvdd_ok's trip forces the safe levels: pd, rst, drst on,
-  // every S/H switch off.
+  // dvdd below dvdd_ok's trip forces the safe levels: pd, pd_b, rst, drst on,
+  // every S/H switch off. pd powers the bias and the hold amplifier down with
+  // both channels; pd_b cuts channel B's branches alone.
   logic safe, powered;
-  real  t_up;           // s, time since the biases were released
-  real  bias;           // 0 to 1, settled share of the bias lines
+  logic up[2];          // a channel's CTIA biased
+  real  t_up[2];        // s, time since its bias lines were released
+  real  bias;           // 0 to 1, settled share of its bias lines
 
   assign safe    = dvdd < DVDD_MIN;
   assign powered = avdd >= AVDD_MIN && !safe && pd === 1'b0 && ibias >= IBIAS_MIN;
+  assign up[A]   = powered;
+  assign up[B]   = powered && pd_b === 1'b0;
 
   // ------------------------------------------------------------
-  // Setting
+  // Each channel's parameters and setting
   // ------------------------------------------------------------
-  logic [1:0] sel;
-  real cf, step, tau;
+  real v_reset[2], tau_wake[2], v_low[2], v_soft[2], i_leak[2];
+  real i_in[2];
+  logic [1:0] sel[2];
 
-  assign sel = {csel1, csel0};
+  initial begin
+    v_reset[A]  = V_RESET;    v_reset[B]  = V_RESET_B;
+    tau_wake[A] = TAU_WAKE;   tau_wake[B] = TAU_WAKE_B;
+    v_low[A]    = V_LOW;      v_low[B]    = V_LOW_B;
+    v_soft[A]   = V_SOFT;     v_soft[B]   = V_SOFT_B;
+    i_leak[A]   = I_LEAK;     i_leak[B]   = I_LEAK_B;
+  end
 
-  always @*
-    case (sel)
-      2'd0:    begin cf = CF0; step = STEP0; tau = TAU0; end
-      2'd1:    begin cf = CF1; step = STEP1; tau = TAU1; end
-      2'd2:    begin cf = CF2; step = STEP2; tau = TAU2; end
-      default: begin cf = CF3; step = STEP3; tau = TAU3; end
+  assign sel[A] = {csel1, csel0};
+  assign sel[B] = {csel_b1, csel_b0};
+
+  // Entries of channel c at setting s; an unknown setting reads as csel 3
+  function automatic int entry(input int c, input logic [1:0] s);
+    return 4 * c + ($isunknown(s) ? 3 : int'(s));
+  endfunction
+
+  function automatic real cf_of(input int k);
+    case (k)
+      0: return CF0;    1: return CF1;    2: return CF2;    3: return CF3;
+      4: return CF_B0;  5: return CF_B1;  6: return CF_B2;  default: return CF_B3;
     endcase
+  endfunction
+
+  function automatic real step_of(input int k);
+    case (k)
+      0: return STEP0;    1: return STEP1;    2: return STEP2;    3: return STEP3;
+      4: return STEP_B0;  5: return STEP_B1;  6: return STEP_B2;  default: return STEP_B3;
+    endcase
+  endfunction
+
+  function automatic real tau_of(input int k);
+    case (k)
+      0: return TAU0;    1: return TAU1;    2: return TAU2;    3: return TAU3;
+      4: return TAU_B0;  5: return TAU_B1;  6: return TAU_B2;  default: return TAU_B3;
+    endcase
+  endfunction
 
   // ------------------------------------------------------------
-  // CTIA
+  // CTIAs
   // ------------------------------------------------------------
   // In reset the output sits at the amplifier's trip point, reached with
   // TAU_WAKE after power-down. At release it steps by STEPn, then follows
   //   v_ideal = v_start - (q_in + q_leak) / CFn
   //   v_limit = V_LOW + V_SOFT ln(1 + exp((v_ideal - V_LOW) / V_SOFT))
-  // through the loop's first-order lag TAUn.
-  logic resetting, sw_r, sw_e, top_r_on, top_e_on;
-  real  v_trip, v_start, v_ideal, v_limit, q;
-  real  s_r, s_e;       // V, CTIA output held on Cs_r and Cs_e
-  real  v_cs_r, v_cs_e; // V, bottom plates while tracking
+  // through the loop's first-order lag TAUn. Channel B uses its _B entries.
+  logic resetting[2];
+  real  v_trip, v_ideal, v_limit, cf, tau;
+  real  q[2], v_start[2], v_out[2];
 
-  assign resetting = !powered || rst !== 1'b0 || drst !== 1'b0 || safe;
-  assign top_r_on  = powered && top_r === 1'b1;
-  assign top_e_on  = powered && top_e === 1'b1;
-  assign sw_r      = top_r_on && in_r === 1'b1 && az === 1'b1;
-  assign sw_e      = top_e_on && in_e === 1'b1 && az === 1'b1;
+  assign resetting[A] = !up[A] || rst !== 1'b0 || drst !== 1'b0 || safe;
+  assign resetting[B] = !up[B] || rst !== 1'b0 || drst !== 1'b0 || safe;
+
+  // ------------------------------------------------------------
+  // Sampling pairs on the hold amplifier
+  // ------------------------------------------------------------
+  // Each pair's capacitors track their CTIA while their top and input
+  // switches and az are on; a read flips one capacitor onto vout.
+  logic top_r_on[2], top_e_on[2], sw_r[2], sw_e[2], reading;
+  real  s_r[2], s_e[2];  // V, CTIA output held on each pair's Cs_r and Cs_e
+
+  assign top_r_on[A] = powered && top_r === 1'b1;
+  assign top_e_on[A] = powered && top_e === 1'b1;
+  assign top_r_on[B] = powered && top_r_b === 1'b1;
+  assign top_e_on[B] = powered && top_e_b === 1'b1;
+  assign sw_r[A]     = top_r_on[A] && in_r === 1'b1 && az === 1'b1;
+  assign sw_e[A]     = top_e_on[A] && in_e === 1'b1 && az === 1'b1;
+  assign sw_r[B]     = top_r_on[B] && in_r_b === 1'b1 && az === 1'b1;
+  assign sw_e[B]     = top_e_on[B] && in_e_b === 1'b1 && az === 1'b1;
+
+  // one output switch on, the other three off
+  assign reading = (out_r === 1'b1) + (out_e === 1'b1) + (out_r_b === 1'b1) + (out_e_b === 1'b1) == 1;
 
   initial begin
-    t_up    = 0.0;
-    bias    = 0.0;
-    q       = 0.0;
-    v_trip  = V_PD;
-    v_start = V_PD;
-    v_ideal = V_PD;
-    v_ctia  = V_PD;
-    s_r     = V_PD;
-    s_e     = V_PD;
-    vout    = V_OFF;
+    for (int c = A; c <= B; c++) begin
+      t_up[c]    = 0.0;
+      q[c]       = 0.0;
+      v_start[c] = V_PD;
+      v_out[c]   = V_PD;
+      s_r[c]     = V_PD;
+      s_e[c]     = V_PD;
+    end
+    bias     = 0.0;
+    v_trip   = V_PD;
+    v_ideal  = V_PD;
+    v_ctia   = V_PD;
+    v_ctia_b = V_PD;
+    vout     = V_OFF;
   end
 
   // Power-down parks the state, and the loop waits for power to return, so long gaps between
@@ -148,44 +240,57 @@ module dhow_ramp_rnm #(
   always begin
     if (parked) @(posedge powered);
     #(DT_NS);
+    i_in[A] = i_din;
+    i_in[B] = i_din_b;
 
-    // bias lines
-    if (powered) begin
-      t_up = t_up + DT;
-      bias = 1.0 - $exp(-t_up / TAU_WAKE);
-    end else begin
-      t_up = 0.0;
-      bias = 0.0;
+    for (int c = A; c <= B; c++) begin
+      cf  = cf_of(entry(c, sel[c]));
+      tau = tau_of(entry(c, sel[c]));
+
+      // bias lines
+      if (up[c]) begin
+        t_up[c] = t_up[c] + DT;
+        bias    = 1.0 - $exp(-t_up[c] / tau_wake[c]);
+      end else begin
+        t_up[c] = 0.0;
+        bias    = 0.0;
+      end
+      v_trip = V_PD + (v_reset[c] - V_PD) * bias;
+
+      // integrator
+      if (resetting[c]) begin
+        q[c]       = 0.0;
+        v_start[c] = v_trip + step_of(entry(c, sel[c]));
+        v_out[c]   = up[c] ? v_trip : V_PD;
+      end else begin
+        q[c]     = q[c] + (i_in[c] + i_leak[c]) * DT;
+        v_ideal  = v_start[c] - q[c] / cf;
+        v_limit  = v_ideal - v_low[c] > 30.0 * v_soft[c] ? v_ideal
+                   : v_low[c] + v_soft[c] * $ln(1.0 + $exp((v_ideal - v_low[c]) / v_soft[c]));
+        v_out[c] = v_limit + (v_out[c] - v_limit) * $exp(-DT / tau);
+        if (v_out[c] > avdd) v_out[c] = avdd;
+      end
+
+      // sampling capacitors track while both of their switches are on
+      if (sw_r[c]) s_r[c] = v_out[c];
+      if (sw_e[c]) s_e[c] = v_out[c];
     end
-    v_trip = V_PD + (V_RESET - V_PD) * bias;
-
-    // integrator
-    if (resetting) begin
-      q       = 0.0;
-      v_start = v_trip + step;
-      v_ctia  = powered ? v_trip : V_PD;
-    end else begin
-      q       = q + (i_din + I_LEAK) * DT;
-      v_ideal = v_start - q / cf;
-      v_limit = v_ideal - V_LOW > 30.0 * V_SOFT ? v_ideal
-                : V_LOW + V_SOFT * $ln(1.0 + $exp((v_ideal - V_LOW) / V_SOFT));
-      v_ctia  = v_limit + (v_ctia - v_limit) * $exp(-DT / tau);
-      if (v_ctia > avdd) v_ctia = avdd;
-    end
-
-    // sampling capacitors track while both of their switches are on
-    if (sw_r) s_r = v_ctia;
-    if (sw_e) s_e = v_ctia;
+    v_ctia   = v_out[A];
+    v_ctia_b = v_out[B];
 
     // hold amplifier: unity gain, a read, or holding its output
     if (!powered)
       vout = V_OFF;
     else if (az === 1'b1)
       vout = vout + (V_IDLE - vout) * (1.0 - $exp(-DT / TAU_READ));
-    else if (out_r === 1'b1 && top_r_on && out_e !== 1'b1)
-      vout = vout + (GAIN_R * s_r + OFFS_R - vout) * (1.0 - $exp(-DT / TAU_READ));
-    else if (out_e === 1'b1 && top_e_on && out_r !== 1'b1)
-      vout = vout + (GAIN_E * s_e + OFFS_E - vout) * (1.0 - $exp(-DT / TAU_READ));
+    else if (reading && out_r === 1'b1 && top_r_on[A])
+      vout = vout + (GAIN_R * s_r[A] + OFFS_R - vout) * (1.0 - $exp(-DT / TAU_READ));
+    else if (reading && out_e === 1'b1 && top_e_on[A])
+      vout = vout + (GAIN_E * s_e[A] + OFFS_E - vout) * (1.0 - $exp(-DT / TAU_READ));
+    else if (reading && out_r_b === 1'b1 && top_r_on[B])
+      vout = vout + (GAIN_R * s_r[B] + OFFS_R - vout) * (1.0 - $exp(-DT / TAU_READ));
+    else if (reading && out_e_b === 1'b1 && top_e_on[B])
+      vout = vout + (GAIN_E * s_e[B] + OFFS_E - vout) * (1.0 - $exp(-DT / TAU_READ));
 
     parked = !powered;
   end

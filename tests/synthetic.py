@@ -59,16 +59,16 @@ def conversions(differences, csel=0, wake=0.5e-6, first_release=2e-6, bow=0.0, s
     rst -= step(time, first_release + period * len(differences), AVDD)
     pd = AVDD - step(time, wake, AVDD)
     columns = {
-        "time": time, "v(xdut.out)": out, "v(vout)": vout, "v(din)": np.full_like(time, 1.0005),
+        "time": time, "v(xdut.xcore.out)": out, "v(vout)": vout, "v(din)": np.full_like(time, 1.0005),
         "v(vdet)": np.full_like(time, 1.0), "i(vmeas)": np.full_like(time, current),
         "i(vavdd)": supply, "v(xdut.rst_h)": rst, "v(xdut.top_r_h)": top_r,
         "v(xdut.top_e_h)": top_e, "v(held0)": held0, "v(held1)": held1,
         "v(csel_n)": np.full_like(time, float(csel)), "v(xdut.pd_h)": pd,
         "v(tint_n)": np.full_like(time, float(tint if tint_marker is None else tint_marker)),
-        "v(xdut.xsh.xnet.g_az)": np.zeros_like(time), "v(xdut.xsh.xnet.g_or)": np.zeros_like(time),
-        "v(xdut.xsh.xnet.g_oe)": np.zeros_like(time), "v(xdut.xsh.xnet.g_ir)": np.zeros_like(time),
-        "v(xdut.xsh.xnet.g_ie)": np.zeros_like(time), "v(xdut.xsh.xnet.tr)": np.full_like(time, 1.6),
-        "v(xdut.xsh.xnet.te)": np.full_like(time, 1.7),
+        "v(xdut.xcore.xhold.g_az)": np.zeros_like(time), "v(xdut.xcore.xsh_a.g_or)": np.zeros_like(time),
+        "v(xdut.xcore.xsh_a.g_oe)": np.zeros_like(time), "v(xdut.xcore.xsh_a.g_ir)": np.zeros_like(time),
+        "v(xdut.xcore.xsh_a.g_ie)": np.zeros_like(time), "v(xdut.xcore.xsh_a.tr)": np.full_like(time, 1.6),
+        "v(xdut.xcore.xsh_a.te)": np.full_like(time, 1.7),
     }
     return columns, ideal
 
@@ -78,3 +78,50 @@ def write(path, columns, names=None):
     rows = [" " + " ".join(names)]
     rows += [" " + " ".join(f"{value:.10e}" for value in row) for row in zip(*(columns[name] for name in names))]
     path.write_text("\n".join(rows) + "\n")
+
+
+def dual_run(plan, csel=0, csel_b=0, first_release=2e-6):
+    """Columns of a two-channel waveform, one conversion per entry of plan: (dual, difference_a,
+    difference_b), read differences in V (difference_b ignored in a single conversion). Each
+    channel's photocurrent is its full scale at its csel, and both ramps are straight. Returns the
+    columns."""
+    clocks = {"ramp": 100, "single": 166, "dual": 234}
+    stop = first_release + sum(clocks["dual" if dual else "single"] for dual, _, _ in plan) * PERIOD + 0.5e-6
+    time = np.linspace(0, stop, int(stop / 1e-9) + 1)
+    flat = {name: np.zeros_like(time) for name in ("vout", "held0", "held1", "held2")}
+    rst = np.full_like(time, AVDD)
+    tops = {name: np.full_like(time, AVDD) for name in ("r_a", "e_a", "r_b", "e_b")}
+    out = {"a": np.full_like(time, 2.6), "b": np.full_like(time, 2.6)}
+    current = {"a": 1.2 * 0.25e-12 * 2 ** csel / (100 * PERIOD), "b": 1.2 * 0.25e-12 * 2 ** csel_b / (100 * PERIOD)}
+    vout = np.full_like(time, 1.65)
+    release = first_release
+    for dual, difference_a, difference_b in plan:
+        end = release + clocks["ramp"] * PERIOD
+        rst -= pulse(time, release, end + 2 * PERIOD, AVDD)
+        for name in ("a", "b") if dual else ("a",):
+            inside = (time >= release) & (time <= end)
+            out[name][inside] = 2.6 - 1.2 * (time[inside] - release) / (end - release)
+            out[name][(time > end) & (time < end + 2 * PERIOD)] = 1.4    # held until the reset closes
+            tops["r_" + name] -= pulse(time, release + 3 * PERIOD, end + (5 if name == "a" else 73) * PERIOD, AVDD)
+            tops["e_" + name] -= pulse(time, end, end + (39 if name == "a" else 107) * PERIOD, AVDD)
+        reads = [("a", 0, 15, difference_a), ("a", 1, 49, difference_a)]
+        if dual:
+            reads += [("b", 0, 83, difference_b), ("b", 1, 117, difference_b)]
+        for name, kind, at, difference in reads:
+            start = end + at * PERIOD
+            flat["held%d" % kind] += pulse(time, start, start + 10 * PERIOD, DVDD)
+            if name == "b":
+                flat["held2"] += pulse(time, start, start + 10 * PERIOD, DVDD)
+            window = (time > start - 11 * PERIOD) & (time < start + 10 * PERIOD)
+            vout = np.where(window, 2.6 if kind == 0 else 2.6 - difference, vout)
+        release += clocks["dual" if dual else "single"] * PERIOD
+    rst -= step(time, release, AVDD)
+    return {
+        "time": time, "v(vout)": vout, "v(xdut.rst_h)": rst, "v(xdut.xcore.rst_b_h)": np.interp(time - 1e-9, time, rst),
+        "v(held0)": flat["held0"],
+        "v(held1)": flat["held1"], "v(held2)": flat["held2"], "v(xdut.top_r_h)": tops["r_a"],
+        "v(xdut.top_e_h)": tops["e_a"], "v(xdut.top_r_b_h)": tops["r_b"], "v(xdut.top_e_b_h)": tops["e_b"],
+        "v(xdut.xcore.out)": out["a"], "v(xdut.xcore.out_b)": out["b"], "i(vmeas)": np.full_like(time, current["a"]),
+        "i(vmeas_b)": np.full_like(time, current["b"]), "i(vavdd)": np.full_like(time, -70e-6),
+        "v(csel_n)": np.full_like(time, float(csel)), "v(cselb_n)": np.full_like(time, float(csel_b)),
+    }

@@ -115,8 +115,8 @@ class Analyse(unittest.TestCase):
         time = columns["time"]
         before = (time >= 0.6e-6) & (time < 0.7e-6)
         after = (time >= 1.2e-6) & (time < 1.25e-6)
-        columns["v(xdut.xsh.xnet.g_az)"] = 3.3 * (before | after)
-        columns["v(xdut.xsh.xnet.g_or)"] = 3.3 * (before | after)
+        columns["v(xdut.xcore.xhold.g_az)"] = 3.3 * (before | after)
+        columns["v(xdut.xcore.xsh_a.g_or)"] = 3.3 * (before | after)
         synthetic.write(self.path, columns)
         result = self.post()
         self.assertEqual(result.returncode, 0, result.stderr)

@@ -153,14 +153,15 @@ class SampleHold(unittest.TestCase):
 
 class ModelRun(unittest.TestCase):
     def test_reads_parsed(self):
-        reads = model_bench.parse_reads("read 0 28751.000 2.436 1.272 2.91e-13\nconversions 1\n")
-        self.assertEqual(len(reads), 1)
+        reads, reads_b = model_bench.parse_reads("read 0 28751.000 2.436 1.272 2.91e-13\nconversions 1\n"
+                                                 "conversions_b 0\n")
+        self.assertEqual((len(reads), len(reads_b)), (1, 0))
         self.assertAlmostEqual(reads[0][0], 28.751e-6)
         self.assertAlmostEqual(reads[0][1] - reads[0][2], 1.164)
 
     def test_garbled_read_fails(self):
         with self.assertRaises(MeasureError):
-            model_bench.parse_reads("read 0 28751.000 2.436\nconversions 1\n")
+            model_bench.parse_reads("read 0 28751.000 2.436\nconversions 1\nconversions_b 0\n")
 
     def test_unfinished_run_fails(self):
         with self.assertRaises(MeasureError):

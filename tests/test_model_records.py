@@ -45,7 +45,7 @@ class Transfer(unittest.TestCase):
 
 class Timing(unittest.TestCase):
     def test_wake_count_is_the_benches(self):
-        found = re.findall(r"^\.param\s+wake_clocks\s*=\s*(\d+)", (ROOT / "benches/rig.inc").read_text(), re.MULTILINE)
+        found = re.findall(r"^\.param\s+wake_clocks\s*=\s*(\d+)", (ROOT / "benches/rig_base.inc").read_text(), re.MULTILINE)
         self.assertEqual(found, [str(conversion.WAKE)])
 
     def test_channel_bench_timing(self):

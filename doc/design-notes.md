@@ -11,6 +11,12 @@ Figures are from schematic simulations at the corner named.
 | vcm took 7.6 us to start at ss_cold | the PMOS divider carried only 0.23 uA at -40 C | 2u/20u devices, 1.9 us |
 | A cascode generator could rest with vcn at zero | every path to vcn ran through a cascode | one NMOS copy is left uncascoded, so no start-up circuit is needed |
 | A 5 us wake left the first conversion 0.71% FS (ff_hot) and 0.21% (tt) off the third, against 0.1% (`make wake-sweep`, csel 0; ss_cold 0.008%) | after the 1 uA has charged vbn to threshold, vbn settles with a time constant of about 0.9 us: 3.9 mV (ff_hot) and 1.3 mV (tt) short 5 us after pd release, from a bias-only transient of bias_gen with the CTIA core in reset. vbn carries the reference and its two copies (6u/60u each, identical so that vbsh is exact) besides the 20u/10u load, and the 1 uA sets the gm that charges them | WAKE of 80 clocks (8 us), the shortest of the three candidates with half the specification's margin: 0.012 / 0.017 / 0.042% FS (ss_cold / tt / ff_hot); 10 us gave 0.008 / 0.007 / 0.010%. Copies of 2u/20u settle vbn to 0.02 mV in 5 us but move vbsh by -8 mV, vcn by -27 mV and vbp by +30 mV at ff_hot (the other L changes their current, the first failure of this table), and a boost of the 1 uA cannot shorten a tail whose time constant is set by that same current, so neither was taken |
+| With one shared vbn, vcn and vcp, a channel over-ranged to twice full scale moved the other's read difference by 0.139% FS (B by A) and 0.112% (A by B) at tt, csel 0 (crosstalk bench with both channels on the old lines); the other's load current fell 16 to 19% while the over-ranged output sat at 0 V (bias-only transient) | the over-ranged CTIA's load goes into deep triode, whose gate takes charge from vbn (vbn -22 to -28 mV) and whose cascode kicks vcn (-0.37 to -0.45 V) (design review B1) | each CTIA has its own vbn, vcn and vcp branch of 1 uA from the master; in the bias-only transient the victim's load current moves 0.005% |
+| First cut with separate branches: the load still 97% low 8 us after pd fell (tt) | 6u/60u and 4u/40u copies with their own cascode bias made three lines of 5.5, 3.3 and 1.7 pF, each charged from its rail by 1 uA, one after the other | narrow long units (flicker follows L), vcp's sink copied from the vcn stack, no PMOS cascodes, PMOS master at 2 uA: 0.05% worst at 8 us |
+| Followers across 2 MOhm in each diode link oscillated (ff_hot) or overshot vbp by 1 V | the vbn loop couples through vcn to the CTIA load; the pin node is at avdd in power-down | dropped |
+| One-unit PMOS master: 1.9% at 8 us (ff_hot, single mode) | vbp carries seven units of gate | two units, 0.05% |
+| An over-ranged B moved A's load by 0.19% (ss_cold) | the NMOS switch on vcn_b cut off when vcn_b kicked to 2 V, so B's PMOS copy went into triode and moved vbp | CMOS switch, 0.007% |
+| Switching pd_b moved vbp by 0.1 V and channel A's load current by up to 8.6%, settled within 0.03% after 5 us and 0.0003% after 8 us (ff_hot) | B's copies move between triode and saturation on the master line; a compensating device halved the peak but did not remove it | pd_b changes only between conversions, followed by a full wake before the next release (section 6) |
 
 ## 2. CTIA
 
@@ -43,6 +49,7 @@ Figures are from schematic simulations at the corner named.
 | Read difference error -0.033% (tt) with 10 ns top-switch ramps | not isolated; the error fell steadily as the ramps got slower | 95 ns ramps, -0.009% |
 | A slow turn-on would have pushed Cs_e's re-track past the next release at ss_cold | the ramp resistor acted on both edges | turn-on clamps, 1 to 2 ns |
 | 0.035% dip on out when in_r's free signal rose during the ramp (ff_hot) | 200 uA crowbar in the 1u/0.45u dead-time inverter, and the CTIA output follows the supply | 0.5u/2u inverter, 0.007% |
+| sh_loop's operating point failed gmin and source stepping, then the transient fallback, at ff_hot (and at tt after the bias generator changed) once both pairs sat on inn | pair b's open switches leave nodes held only by leakage (gate-stack nodes, held plates); the read loop converged without pair b, and each loop converged alone | one loop solved at a time with the other's sources at 0, and rshunt 1e14 (10 fS a node, vout moves under 0.1 mV): no stepping failure at ss_cold, tt, ff_hot, ss_cold_hv or ff_hot_lv |
 
 ## 4. Level shifter and supply detector
 
@@ -81,6 +88,9 @@ Figures are from schematic simulations at the corner named.
 | Under the planted held fault the checkers' self-test failed, so the command crashed instead of counting | the self-test used dhow_seq as its clean reference | the self-test replays the checker's own table and never compiles the sequencer |
 | The checker never armed when en started at 0, and lost the first pd measurement | no event fires at time 0, and the last-seen outputs stayed unknown until the first change | arming waits on the level; the last-seen outputs are updated at every edge |
 | Icarus refused a string ternary and printed a package's time in ps | tool limits | if/else into string variables; time taken in each module |
+| Icarus printed "sorry: constant selects in always_* processes" for the dual sequencer | always_comb wrote fields of drive_next and read them back | B's pd_b and track switches are added by continuous assigns through functions |
+| The bench's mode check passed a conversion that had wrongly read B | it filed B reads under the checker's conversion count, which follows the expected period | conversions are counted from rst's falling edges and reads from held alone |
+| seq_sim took 105 s with the dual cases | the five unknown-start sequencers ran for the whole 81,653-edge stimulus | their clocks stop after 3,000 edges, three conversions or more: 56 s |
 
 ## 7. CTIA core layout
 
