@@ -112,9 +112,11 @@ sim: venv rtl layout
 DATASHEET_RUN ?= $(error set DATASHEET_RUN, the sign-off run's name, such as "CI run of commit abc1234")
 RECORDS_RUN   ?= $(DATASHEET_RUN)
 TIMING_WAVE   := build/signoff/dhow_ramp/spec/channel/tt_csel_0/channel.txt
+DUAL_WAVE     := build/signoff/dhow_ramp/spec/model/tt_csel_0/dual.txt
 .PHONY: datasheet
 datasheet: venv
 	$(PYTHON) doc/plot_timing.py --run "$(DATASHEET_RUN)" $(TIMING_WAVE) doc/timing.png
+	$(PYTHON) doc/plot_dual.py --run "$(DATASHEET_RUN)" $(DUAL_WAVE) doc/dual.png
 	$(PYTHON) meas/plot_ramp.py build/signoff/dhow_ramp/spec/channel doc/ramp.png --run "$(DATASHEET_RUN)"
 	$(PYTHON) doc/make_datasheet.py build/signoff/dhow_ramp/spec --core build/signoff/ctia_core \
 	  --records build/records/spec --run "$(DATASHEET_RUN)" --records-run "$(RECORDS_RUN)" --readme README.md

@@ -11,7 +11,8 @@ dhow-ramp dual mode: both channels at full scale, then channel A alone
 * The sequencer's outputs are replayed from build/rtl/replay/dual_drop.inc (rig.inc's stimulus
 * 1; make rtl, rtl/dhow_seq_record.sv with en at 2 us, dual dropped at 21.2 us), so this deck's
 * en, dual and tint must stay as the recording has them. The model bench runs this deck as its
-* transistor run.
+* transistor run; where no dual-mode row reads the single conversion (csel 1 and 2) it sets
+* conversions to 1 and the run stops after the dual one.
 .param csel=0
 .param vdet_v=1.0
 .param t_en=2u
@@ -19,7 +20,8 @@ dhow-ramp dual mode: both channels at full scale, then channel A alone
 .include rig.inc
 .param dual=1 stimulus=1                         $ after rig.inc: the last .param holds
 .param t_rel={t_en + 0.25u + t_wake}            $ first reset release
-.param t_stop={t_rel + 23.4u + t_wake + 16.6u + 0.35u}   $ dual, the mode change's wake, single, next release
+.param conversions=2                             $ 1: the dual conversion alone
+.param t_stop={t_rel + 23.4u + (conversions > 1 ? t_wake + 16.6u : 0) + 0.35u}   $ dual, wake, single, next release
 
 .save time v(vout) v(xdut.rst_h) v(xdut.xcore.rst_b_h) v(held0) v(held1) v(held2) v(xdut.top_r_h) v(xdut.top_e_h)
 + v(xdut.top_r_b_h) v(xdut.top_e_b_h) v(xdut.xcore.out) v(xdut.xcore.out_b) i(vmeas) i(vmeas_b) i(vavdd)

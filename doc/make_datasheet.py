@@ -47,6 +47,13 @@ COMMANDS = {
     "seq_sim": "RTL with the model, Icarus",
     "seq_flow": "routed sequencer, OpenROAD",
 }
+# Figures of a command bench that come from its transistor run alone (the model bench prints
+# benches/dual.sp's own figures beside the comparison)
+TRANSISTOR_FIGURES = {
+    "model": ("extracted core", {"gain_single", "gain_a", "gain_b", "gain_shift_a_pct", "gain_shift_b_pct",
+                                 "inl_a_pct", "inl_b_pct", "inl_single_pct", "i_avdd_ua", "i_avdd_single_ua",
+                                 "period_dual_us", "period_single_us", "mode_wait_us", "overlap_ns"}),
+}
 
 # Noise estimate
 BOLTZMANN = 1.380649e-23    # J/K
@@ -543,8 +550,10 @@ def row_line(run, row, first, second=None, setting=None, scale=None, unit=None, 
     points = [point for point in expected(run.config, row) if setting is None or point[1] == setting]
     if not points:
         raise DatasheetError(f"{run.config.name}: row {row} does not run at csel {setting}")
-    bench = spec["figure"].split(".")[0]
+    bench, figure = spec["figure"].split(".", 1)
     source = bench_source(run.config, bench) if bench in run.config.benches or row not in run.not_run else "-"
+    if figure in TRANSISTOR_FIGURES.get(bench, ("", set()))[1]:
+        source = TRANSISTOR_FIGURES[bench][0]
     if row in run.not_run:
         summary, shown_unit = summarise(points, {}, not_run=run.not_run[row]), spec.get("unit", "")
     else:
@@ -674,6 +683,14 @@ ELECTRICAL = [
 OWN_LABELS = {
     "inl_tint3": "Integral nonlinearity at tint 3",
     "gain_tint3": "Gain at tint 3",
+    "dual_gain_a": "Channel A's gain, dual against single mode",
+    "dual_gain_b": "Channel B's gain, dual against single mode",
+    "dual_inl_a": "Channel A's integral nonlinearity, dual mode",
+    "dual_inl_b": "Channel B's integral nonlinearity, dual mode",
+    "active_current_dual": "Analog supply current, dual mode",
+    "crosstalk_b_by_a": "Crosstalk into B's read, A at full scale and over-range",
+    "crosstalk_a_by_b": "Crosstalk into A's read, B at full scale and over-range",
+    "interlock": "Pair B's output switch held off inside A's read",
 }
 
 SEQUENCER = [

@@ -55,6 +55,7 @@ class Channel:
 @dataclasses.dataclass
 class Conversion:
     release: float
+    end: float              # where the next release comes unless a mode change waits a wake
     next_release: float
     dual: bool
     channels: dict          # "a" and, in a dual conversion, "b": Channel
@@ -133,7 +134,7 @@ def conversion(table, index, settings):
     # next release would come, a mode change's wait left out
     until = min(stop, reads[-1][2] + READ_TO_RELEASE * PERIOD)
     current = -ramp.charge(time, table["i(vavdd)"], release, until) / (until - release)
-    return Conversion(release=release, next_release=stop, dual=dual, channels=channels,
+    return Conversion(release=release, end=until, next_release=stop, dual=dual, channels=channels,
                       i_avdd_ua=1e6 * current)
 
 
@@ -189,8 +190,9 @@ def dual_then_single(table):
     result["inl_single_pct"] = alone.channels["a"].inl_pct
     result["i_avdd_ua"] = both.i_avdd_ua
     result["i_avdd_single_ua"] = alone.i_avdd_ua
-    result["period_dual_us"] = 1e6 * (both.next_release - both.release)
-    result["period_single_us"] = 1e6 * (alone.next_release - alone.release)
+    result["period_dual_us"] = 1e6 * (both.end - both.release)
+    result["period_single_us"] = 1e6 * (alone.end - alone.release)
+    result["mode_wait_us"] = 1e6 * (both.next_release - both.end)
     time = table["time"]
     supply, _ = levels(table)
     inside = time >= both.release

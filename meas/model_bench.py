@@ -5,10 +5,11 @@
 simulates the CTIA core and the S/H in short block runs (benches/model_ctia.sp,
 benches/model_sh.sp), reads the model's parameters from them, and compares the model with the
 transistors of benches/dual.sp (tint 0, both channels at full scale): a dual conversion, then a
-single one. The model runs with the sequencer in Icarus twice, dual from the start and single,
-each to its first conversion. end_err_pct is the worse of channel A's two differences of the
-model's reset-minus-end read from the transistors' (dual and single), end_err_b_pct channel B's,
-in % of 1.2 V. Channel B takes channel A's parameters: the two cores are one drawn netlist on
+single one (at csel 0 and 3, where the dual-mode rows read it; elsewhere the run stops after the
+dual conversion). The model runs with the sequencer in Icarus twice, dual from the start and
+single, each to its first conversion. end_err_pct is the worse of channel A's differences of the
+model's reset-minus-end read from the transistors' (dual, and single where run), end_err_b_pct
+channel B's, in % of 1.2 V. Channel B takes channel A's parameters: the two cores are one drawn netlist on
 equal bias branches, and the corners draw no mismatch. The bench also prints the transistor
 run's dual-mode figures (meas/dual.py: each channel's gain against the single-mode gain, INL,
 supply current per mode, switch overlap), which the dual-mode rows read, so that one run of the
@@ -82,11 +83,12 @@ def header_params(header):
     return names
 
 
-def assemble(deck, folder, header, netlist, params=None):
+def assemble(deck, folder, header, netlist, params=None, overrides=None):
     """A runnable deck in folder: title, the corner's header, the cells, params, the bench.
 
     A .param line of the bench that sets a name of the header's (csel, a supply) is dropped,
-    so the corner and the setting hold."""
+    so the corner and the setting hold. params come before the bench, for names it leaves
+    unset; overrides come after it, before .end, since ngspice keeps the last .param of a name."""
     fixed = header_params(header)
     body = [line for line in expand(ROOT / deck)
             if not (line.lower().startswith(".param")
@@ -94,6 +96,11 @@ def assemble(deck, folder, header, netlist, params=None):
     lines = [body[0], f".include {header}", f".include {netlist}"]
     lines += [f".param {name}={value:.6g}" for name, value in (params or {}).items()]
     lines += body[1:]
+    if overrides:
+        ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".end"]
+        if not ends:
+            raise SimulationError(f"{deck} has no .end line")
+        lines[ends[-1]:ends[-1]] = [f".param {name}={value:.6g}" for name, value in overrides.items()]
     target = Path(folder) / Path(deck).name
     target.write_text("\n".join(lines) + "\n")
     return target
@@ -203,22 +210,32 @@ def block_parameters(folder, header, netlist, setting):
     return parameters
 
 
-def transistor_run(folder, header, netlist):
-    """benches/dual.sp's waveform: the table of its dual conversion, then its single one."""
-    deck = assemble("benches/dual.sp", folder, header, netlist)
+# Settings at which the dual-mode rows read the single conversion that follows the dual one;
+# elsewhere the transistor run stops after the dual conversion
+SINGLE_SETTINGS = (0, 3)
+
+
+def transistor_run(folder, header, netlist, single):
+    """benches/dual.sp's waveform: its dual conversion, and the single one after it if asked."""
+    deck = assemble("benches/dual.sp", folder, header, netlist, overrides={"conversions": 2 if single else 1})
     ngspice(deck, folder)
     return read_table(Path(folder) / "dual.txt", dual.COLUMNS + list(dual.GATES.values()), minimum_rows=100)
 
 
-def transistor_differences(table, setting):
-    """Reset-minus-end reads (V) of channel A and B in the dual conversion and of A in the
-    single one."""
+def transistor_differences(table, setting, single):
+    """Reset-minus-end reads (V) of channel A and B in the dual conversion and, if asked, of A in
+    the single one."""
     settings = {"a": setting, "b": setting}
-    both, alone = dual.conversion(table, 0, settings), dual.conversion(table, 1, settings)
-    if not both.dual or alone.dual:
-        raise MeasureError("benches/dual.sp must give a dual conversion, then a single one")
-    return {"a": both.channels["a"].difference, "b": both.channels["b"].difference,
-            "single": alone.channels["a"].difference}
+    both = dual.conversion(table, 0, settings)
+    if not both.dual:
+        raise MeasureError("benches/dual.sp must begin with a dual conversion")
+    result = {"a": both.channels["a"].difference, "b": both.channels["b"].difference}
+    if single:
+        alone = dual.conversion(table, 1, settings)
+        if alone.dual:
+            raise MeasureError("benches/dual.sp must give a single conversion after the dual one")
+        result["single"] = alone.channels["a"].difference
+    return result
 
 
 def stimulus_dual(current, tint=0):
@@ -243,19 +260,22 @@ def main():
         raise MeasureError("the model made no dual conversion or no single one")
     model = {"a": reads_a[0][1] - reads_a[0][2], "b": reads_b[0][1] - reads_b[0][2],
              "single": single[0][1] - single[0][2]}
-    table = transistor_run(folder, header, netlist)
-    transistors = transistor_differences(table, setting)
-    error = {key: 100.0 * (model[key] - transistors[key]) / ramp.FULL_SCALE for key in model}
+    single_too = setting in SINGLE_SETTINGS
+    table = transistor_run(folder, header, netlist, single_too)
+    transistors = transistor_differences(table, setting, single_too)
+    error = {key: 100.0 * (model[key] - transistors[key]) / ramp.FULL_SCALE for key in transistors}
 
-    print_figure("end_err_pct", ramp.worst([abs(error["a"]), abs(error["single"])]))
+    print_figure("end_err_pct", ramp.worst(abs(error[key]) for key in error if key != "b"))
     print_figure("end_err_b_pct", abs(error["b"]))
     for key, label in (("a", "dual_a"), ("b", "dual_b"), ("single", "single")):
-        print_figure(f"end_err_{label}_signed_pct", error[key])
-        print_figure(f"difference_model_{label}_v", model[key])
-        print_figure(f"difference_transistors_{label}_v", transistors[key])
+        if key in error:
+            print_figure(f"end_err_{label}_signed_pct", error[key])
+            print_figure(f"difference_model_{label}_v", model[key])
+            print_figure(f"difference_transistors_{label}_v", transistors[key])
     # the transistor run's own figures: the dual-mode rows of the project's configuration
-    for name, value in dual.dual_then_single(table).items():
-        print_figure(name, value)
+    if single_too:
+        for name, value in dual.dual_then_single(table).items():
+            print_figure(name, value)
     for name, scale, unit in [("CF", 1e12, "pf"), ("V_RESET", 1, "v"), ("STEP", 1e3, "mv"),
                               ("TAU", 1e9, "ns"), ("I_LEAK", 1e12, "pa"), ("V_LOW", 1, "v"),
                               ("TAU_WAKE", 1e6, "us"), ("GAIN_R", 1, ""), ("GAIN_E", 1, ""),

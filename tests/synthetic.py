@@ -80,13 +80,13 @@ def write(path, columns, names=None):
     path.write_text("\n".join(rows) + "\n")
 
 
-def dual_run(plan, csel=0, csel_b=0, first_release=2e-6):
+def dual_run(plan, csel=0, csel_b=0, first_release=2e-6, wait=0):
     """Columns of a two-channel waveform, one conversion per entry of plan: (dual, difference_a,
     difference_b), read differences in V (difference_b ignored in a single conversion). Each
-    channel's photocurrent is its full scale at its csel, and both ramps are straight. Returns the
-    columns."""
+    channel's photocurrent is its full scale at its csel, and both ramps are straight; wait clocks
+    are added after every conversion, as a mode change adds them. Returns the columns."""
     clocks = {"ramp": 100, "single": 166, "dual": 234}
-    stop = first_release + sum(clocks["dual" if dual else "single"] for dual, _, _ in plan) * PERIOD + 0.5e-6
+    stop = first_release + sum(clocks["dual" if dual else "single"] + wait for dual, _, _ in plan) * PERIOD + 0.5e-6
     time = np.linspace(0, stop, int(stop / 1e-9) + 1)
     flat = {name: np.zeros_like(time) for name in ("vout", "held0", "held1", "held2")}
     rst = np.full_like(time, AVDD)
@@ -114,7 +114,7 @@ def dual_run(plan, csel=0, csel_b=0, first_release=2e-6):
                 flat["held2"] += pulse(time, start, start + 10 * PERIOD, DVDD)
             window = (time > start - 11 * PERIOD) & (time < start + 10 * PERIOD)
             vout = np.where(window, 2.6 if kind == 0 else 2.6 - difference, vout)
-        release += clocks["dual" if dual else "single"] * PERIOD
+        release += (clocks["dual" if dual else "single"] + wait) * PERIOD
     rst -= step(time, release, AVDD)
     return {
         "time": time, "v(vout)": vout, "v(xdut.rst_h)": rst, "v(xdut.xcore.rst_b_h)": np.interp(time - 1e-9, time, rst),

@@ -198,6 +198,8 @@ class Sources(unittest.TestCase):
         self.assertEqual(datasheet.bench_source(CHANNEL, "ctia_noise"), "schematic")
         self.assertEqual(datasheet.bench_source(CHANNEL, "sh_loop"), "schematic")
         self.assertEqual(datasheet.bench_source(CHANNEL, "model"), "model against extracted core")
+        self.assertIn("gain_shift_a_pct", datasheet.TRANSISTOR_FIGURES["model"][1])
+        self.assertNotIn("end_err_pct", datasheet.TRANSISTOR_FIGURES["model"][1])
 
     def test_instances_through_includes_and_definitions(self):
         with tempfile.TemporaryDirectory() as name:

@@ -125,6 +125,15 @@ class DualThenSingle(unittest.TestCase):
         with self.assertRaises(MeasureError):
             dual.dual_then_single(self.table([(False, IDEAL, None), (True, IDEAL, IDEAL)]))
 
+    def test_mode_change_wait_kept_apart(self):
+        columns = synthetic.dual_run([(True, IDEAL, IDEAL), (False, IDEAL, None)], wait=80)
+        for column in dual.GATES.values():
+            columns[column] = np.zeros_like(columns["time"])
+        result = dual.dual_then_single(columns)
+        self.assertAlmostEqual(result["period_dual_us"], 23.4, delta=0.01)
+        self.assertAlmostEqual(result["mode_wait_us"], 8.0, delta=0.01)
+        self.assertAlmostEqual(result["i_avdd_ua"], 70.0, places=3)
+
     def test_overlap_seen(self):
         columns = self.table([(True, IDEAL, IDEAL), (False, IDEAL, None)])
         time = columns["time"]

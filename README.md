@@ -1,45 +1,55 @@
 # dhow-ramp
 
+```
+              avdd 3.0-3.6 V                                                     dvdd 1.2 V
+            +------------------------------- dhow_ramp -------------------------+  dhow_seq
+            | dhow_core                                                          |  (SystemVerilog)
+ din   -----+--[ctia_core A]-- out ---[sh_pair A: Cs_r, Cs_e]--+                 |  clk rst_n en
+            |   Cdec, Cf (csel)                               |  inn, vout      |  dual tint[1:0]
+ din_b -----+--[ctia_core B]-- out_b -[sh_pair B: Cs_r, Cs_e]--+--[sh_hold]-----+--> vout (10 pF)
+            |   Cdec, Cf (csel_b); reset while pd_b              sh_amp, az,     |
+ vdet  -----+-- drst of both cores                              vcm hold        |  held[2:0]
+ ibias -----+-> bias_gen: master -> vbn vcn vcp of A, of B (cut by pd_b); vbsh vcm|
+            | dvdd_ok -> safe;  21 x lvlshift 1.2 V -> avdd  <--------------------+-- pd pd_b rst drst
+            +--------------------------------------------------------------------+   top/in/out_r,e of
+                                                                                      A and of B, az
+```
+
 dhow-ramp is a photodiode readout channel for a low-power microcontroller, built as a hard macro
 on IHP SG13G2. A self-biasing AC-coupled capacitive transimpedance amplifier (CTIA) integrates the
 detector current on one of four feedback capacitors (0.25, 0.5, 1 or 2 pF), so a full-scale ramp
 of 1.2 V takes 10 us at the shortest integration time, and 2, 4 or 8 times longer at the others.
 A flip-around sample-and-hold stores the level just after reset release and
 the level at the end of the ramp and shows them in turn on vout, whose difference the MCU's ADC
-converts. The analog runs on sg13_hv devices from a 3.0 to 3.6 V supply, the sequencer on the
-1.2 V core supply, from -40 to 85 C.
+converts. A second channel (din_b, its own setting csel_b) reads a second photodiode in the same
+conversion: smoke-chamber forward and back scatter, or two heart-rate wavelengths. Its CTIA
+samples on the same edges, and the one hold amplifier reads the four levels in turn. The static
+pin dual selects the mode; in single mode channel B is held in reset with its bias branches cut.
+The analog runs on sg13_hv devices from a 3.0 to 3.6 V supply, the sequencer on the 1.2 V core
+supply, from -40 to 85 C.
 
 At reset the amplifier's output is shorted to its input, so it settles at its own trip point,
 while a 10 pF decoupling capacitor (Cdec) holds the difference from the detector bias vdet. The
 amplifier's offset and trip-point drift therefore never reach the detector or the slope.
 
-## 1. Block diagram
+## 1. Blocks
 
-```
-            avdd 3.0-3.6 V                                              dvdd 1.2 V
- photo-   +------------------------------ dhow_ramp ------------------+   dhow_seq (SystemVerilog)
- diode    | ctia_core                                  sh             |   clk rst_n en
- din -----+--+-- Cdec 10p -- g --[ctia_amp]--+-- out --[Cs_r, Cs_e]---+-> vout (10 pF)
-          |  |               \__ rst ______/ |         [sh_amp]       |   pd rst drst top_r in_r
- vdet ----+--+-- drst        Cf 0.25/0.5/1/2 pF                        |   out_r top_e in_e out_e az
- ibias ---+-> bias_gen -> vbp vcp vcn vbn vbsh vcm                     |   held[1:0]
-          | dvdd_ok -> safe;  12 x lvlshift 1.2 V -> avdd  <-----------+-- (through stdcell buffers)
-          +-----------------------------------------------------------+
-```
-
-The blocks are listed in the following table, each in one file under spice/.
+The diagram above is the channel. Its blocks are listed in the following table, each in one file
+under spice/.
 
 | block | what it is |
 |---|---|
 | ctia_amp | PMOS-input cascode common-source amplifier, 20 uA |
 | ctia_net | Cf bank of 15 unit cells with switches on both plates, reset and detector-reset switches with dummies, Cdec |
-| ctia_core | ctia_amp and ctia_net, drawn (layout/ctia_core.py) |
+| ctia_core | ctia_amp and ctia_net, drawn (layout/ctia_core.py); placed twice, channel A and channel B |
+| sh_pair | one channel's hold capacitors Cs_r and Cs_e (0.2 pF), their top, input and output switches, break-before-make gates and slow turn-off drives (gates in sh_gates.spice); placed twice |
+| sh_hold | sh_amp, the unity-gain switch az and the vcm hold, and the interlock that lets an output switch close only while az and every other output switch of both pairs are off |
 | sh_amp | two-stage Miller amplifier, 41 uA, driving 10 pF |
-| sh | hold capacitors Cs_r and Cs_e (0.2 pF), their switches, break-before-make gates, sh_amp |
-| bias_gen | cascode bias generator from a 1 uA input, with power-down |
+| bias_gen | bias generator from a 1 uA input: a master, and each CTIA's own load and cascode branches (vbn, vcn, vcp), channel B's cut by pd_b; power-down |
 | dvdd_ok | core-supply detector: forces the safe state while dvdd is absent |
 | lvlshift | cross-coupled level shifter from 1.2 V, with a safe input |
-| dhow_ramp | the analog top: the blocks, 12 shifters, the csel decode |
+| dhow_core | both channels, the hold stage, the bias and the csel decodes, from the shifters' avdd-level commands |
+| dhow_ramp | the analog top: dvdd_ok, 21 shifters and dhow_core |
 
 rtl/dhow_seq.sv is the sequencer. en low or rst_n low puts it into power-down at once, and the
 release passes a two-flop synchroniser, so every wake-up runs its full 80 clocks (8 us). The
@@ -48,14 +58,32 @@ static inputs tint[1:0] set the window between the two samples to 97 x 2^tint cl
 head of the source. The datasheet gives the channel at the longest window and with a photodiode
 of up to 50 pF.
 
-model/dhow_ramp_rnm.sv is a real-number model of the macro in SystemVerilog that can stand in
-for the transistors in a system simulation. Its parameters (reset level, feedback capacitance,
-release step, loop lag, leakage, output floor, the two reads' gain and offset, wake-up) come
-from short block runs of ctia_core and sh at each corner and setting (meas/model_bench.py), and
-its end-of-ramp read is compared with the transistor channel's (row model_agree). The sequencer
-has a self-checking Icarus testbench around the model (rtl/dhow_seq_tb.sv, rows seq_bench and
-seq_reset) and goes through the kit's stock OpenROAD flow on sg13g2_stdcell by one script
-(flow/seq_flow.sh, rows seq_setup, seq_hold and seq_route; doc/seq_routed.png).
+In dual mode both channels release, sample and end on the same edges, and the reads run A reset,
+A end, B reset, B end with a re-zero between reads, so a conversion takes 137 + 97 x 2^tint
+clocks (23.4 us at tint 0); held[2] is 0 while channel A's level is on vout and 1 for B's. The
+mode of the next conversion is taken from dual after each conversion's last read. A change
+switches channel B's bias branches there and waits a full wake (80 clocks) before the next reset
+release, because switching them moves the shared master line and channel A's load current for
+several microseconds. So a change of dual never spoils a conversion and takes effect at the next
+one, 8 us late; single mode with dual low keeps the timing, the current and the figures of the
+one-channel channel.
+
+model/dhow_ramp_rnm.sv is a real-number model of the macro, both channels, in SystemVerilog that
+can stand in for the transistors in a system simulation. Its parameters (reset level, feedback
+capacitance, release step, loop lag, leakage, output floor, the reads' gain and offset, wake-up)
+come from short block runs of ctia_core and of sh_pair with sh_hold at each corner and setting
+(meas/model_bench.py), and its end-of-ramp reads are compared with the transistors' in a dual
+and a single conversion (row model_agree). The sequencer has a self-checking Icarus testbench
+around the model (rtl/dhow_seq_tb.sv, rows seq_bench and seq_reset) and goes through the kit's
+stock OpenROAD flow on sg13g2_stdcell by one script (flow/seq_flow.sh, rows seq_setup, seq_hold
+and seq_route; doc/seq_routed.png).
+
+The channel benches replay the sequencer's outputs: rtl/dhow_seq_record.sv runs dhow_seq in
+Icarus on the benches' clock and stimulus and writes each output as an ngspice source (make
+rtl), which drives the macro through the same standard-cell buffers as the cosimulation. A
+replayed conversion takes half the simulation time of a cosimulated one, since no time points
+fall on the clock's edges, and reads the same gain to 6 ppm (doc/design-notes.md, section 10).
+The pd bench cosimulates the sequencer through d_cosim (benches/rig_cosim.inc).
 
 ## 2. Results
 

@@ -128,3 +128,16 @@ Figures from `bash flow/seq_flow.sh` at commit 9386e8a.
 |---|---|---|
 | ABC would have read a clock period of 0 ps | the platform finds the period by a text search for `set clk_period N` or a literal `-period N` | the SDC names its variable clk_period |
 | The flow's copy of the SDC after synthesis writes the derate as `set_timing_derate -early 0.95` and `-late 1.05` | ORFS rewrites the SDC | these still cover cells and nets; the timing sessions read flow/dhow_seq.sdc itself |
+
+## 10. Second channel
+
+Figures from `signoff sim` runs at tt, csel 0, on the extracted CTIA cores unless the row says
+otherwise.
+
+| what failed | cause | fix |
+|---|---|---|
+| The cosimulated channel bench with channel B present took 428 s a run (was 167 s), and the crosstalk bench of six dual conversions 1,163 s: about 17,000 core-seconds for the CI rows against the 14,400 of 30 minutes on 8 cores | channel B adds a CTIA core, a pair and nine shifters, 1,600 devices in all, whose evaluation takes 86% of the run (7,812 equations); and the clock's 2 ns edges force time points at every edge, 260 a microsecond while nothing else moves | the channel, dark, wake, dual and crosstalk benches replay the sequencer's outputs, recorded by rtl/dhow_seq_record.sv from the same RTL on the same clock, with d_cosim's delay and the output bridge's edge, into the same standard-cell buffers (benches/rig.inc); the pd bench still cosimulates it (rig_cosim.inc). A replayed channel run takes 200 s. On the single channel at commit 70e020f the replay read gain 0.978184 and inl 0.0803% against 0.978178 and 0.0799% cosimulated |
+| A digital clock (XSPICE d_osc) into the cosimulation stopped every run with 'timestep too small' at 2.2513 us, the first output edge after the pd release | not found; the same at other phases and maximum steps | not taken; the recording replaces the cosimulated clock |
+| An analog core without the 17 plain shifters, its commands from B-sources scaled by avdd, ran a 5 us start in over 150 s against 48 s for the whole macro | not found: the run crawled through the first 200 ns of the supply ramp | not taken; the dual benches run the whole macro |
+| Channel B's INL read 2.0% in a dual conversion, A's 0.13% | B's reset is the shared one through a NOR and an inverter, so it releases about 1 ns later; the fit started at A's release and took B's release kick into its window | each channel's ramp is fitted from its own reset release (meas/dual.py) |
+| The model bench's transient of the two channels stopped at 48 ns with 'timestep too small' at avdd when the deck was assembled by the bench (.tran 1n), and ran when signoff assembled it | the first step after t = 0 with every node at 0 V; the element order differs between the two decks | dual.sp's first step 2 ns, as crosstalk.sp's |
