@@ -153,6 +153,8 @@ def instantiated(deck):
             key = words[0].lower()
             if key in (".include", ".inc") and len(words) > 1:
                 name = words[1].strip("'\"")
+                if (path.parent / name).resolve().is_relative_to(ROOT / "build" / "rtl"):
+                    continue        # make rtl's recordings of the sequencer: sources, no cells
                 target = next((base / name for base in (path.parent, ROOT) if (base / name).is_file()), None)
                 if target is None:
                     raise DatasheetError(f"{path}: included {name} is missing")

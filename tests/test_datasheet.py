@@ -215,6 +215,14 @@ class Sources(unittest.TestCase):
             with self.assertRaises(datasheet.DatasheetError):
                 datasheet.instantiated(folder / "broken.sp")
 
+    def test_recordings_are_skipped_where_missing(self):
+        deck = datasheet.ROOT / "benches" / "rig.inc"
+        self.assertIn("../build/rtl/replay/dual_drop.inc", deck.read_text())
+        with tempfile.TemporaryDirectory() as name:
+            folder = Path(name)
+            (folder / "rec.sp").write_text(f"title\n.include {datasheet.ROOT}/build/rtl/none/rec.inc\n.end\n")
+            self.assertEqual(datasheet.instantiated(folder / "rec.sp"), set())
+
 
 class Noise(unittest.TestCase):
     def test_kt_c_of_two_samples(self):

@@ -173,9 +173,9 @@ More targets are run by hand and recorded, not run in CI:
     make mismatch    # the channel at csel 0 over 20 mismatch samples (sweeps/mismatch.toml)
     make records     # the model's transfer curves and burst, the dark output, the channel at tint 3
                      # (sweeps/records.toml), the detector-capacitance record (sweeps/detector.toml)
-    make wake-sweep  # the wake bench with the sequencer built for 5, 8 and 10 us (sweeps/wake.toml)
+    make wake-sweep  # the wake bench with the sequencer recorded for 5, 8 and 10 us (sweeps/wake.toml)
     make seq-sim     # the sequencer's self-checking testbench around the model, in Icarus
-    make datasheet DATASHEET_RUN="..."   # doc/datasheet.md, its timing and ramp plots and this file's results from a sign-off run
+    make datasheet DATASHEET_RUN="..."   # doc/datasheet.md, its timing, dual and ramp plots and this file's results from a sign-off run
 
 ## 4. Files
 
@@ -185,10 +185,10 @@ The repository is laid out as the following table shows.
 |---|---|
 | spice/ | one subcircuit a block, hand-written |
 | layout/ | the CTIA core's layout script (klayout.db with the kit's PCells) and its picture's script |
-| rtl/ | the sequencer, its d_cosim wrapper and its self-checking testbench |
+| rtl/ | the sequencer, its d_cosim wrapper, its self-checking testbench and the recorder of its outputs for the replaying benches |
 | model/ | the real-number model of the macro (dhow_ramp_rnm.sv) and its stimulus-driven testbench |
 | flow/ | the sequencer's OpenROAD flow: configuration, constraints, the flow script and its figures |
-| benches/ | ngspice decks; rig.inc is the channel's surroundings (supplies, photodiode, MCU) and seq_drive.inc the cosimulated sequencer with its standard-cell drivers. sh_tran.sp, the hold's read transient on its own, is not a sign-off bench and is run by hand with a corner's model header |
+| benches/ | ngspice decks; rig_base.inc is the channel's surroundings (supplies, both photodiodes, MCU), rig.inc adds the macro driven by the sequencer's recorded outputs (replay.inc) and rig_cosim.inc the macro with the cosimulated sequencer (seq_drive.inc); dual.sp and crosstalk.sp run both channels, sh_tran.sp the hold stage's reads of both pairs |
 | meas/ | ramp fit, loop-gain extraction, the benches' post scripts, the model bench and the model's records |
 | tests/ | unit tests of meas/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations (dhow_ramp.toml, ctia_core.toml), the locked limits and the pending list |
