@@ -12,11 +12,11 @@
 * section 10). Decks keep t_en = 2u, and set dual as their stimulus has it.
 .include rig_base.inc
 
-* 10 fS from every node to ground: with channel B's pair open (single mode, and before its first
-* track) some of its nodes are held only by off devices, and the supply ramp's first microsecond
-* stopped with 'timestep too small' in some runs (design notes, section 10). 16 fA at most on
-* a held 0.2 pF plate, under 1 uV over a conversion.
-.options rshunt=1e14
+* Newton's current tolerance 10 pA (abstol, 1 pA by default) and 10 fS from every node to
+* ground: with the second channel the supply ramp's first microsecond stopped with 'timestep too
+* small' at avdd in some runs, by chance of the setting and the element order (design notes,
+* section 10). The shunts put 16 fA at most on a held 0.2 pF plate, under 1 uV over a conversion.
+.options abstol=1e-11 rshunt=1e14
 
 .param stimulus=0
 .if (stimulus == 1)
