@@ -12,11 +12,12 @@
 * section 10). Decks keep t_en = 2u, and set dual as their stimulus has it.
 .include rig_base.inc
 
-* Newton's current tolerance 10 pA (abstol, 1 pA by default) and 10 fS from every node to
-* ground: with the second channel the supply ramp's first microsecond stopped with 'timestep too
-* small' at avdd in some runs, by chance of the setting and the element order (design notes,
-* section 10). The shunts put 16 fA at most on a held 0.2 pF plate, under 1 uV over a conversion.
-.options abstol=1e-11 rshunt=1e14
+* reltol 1e-5 (the configuration's is 1e-4), Newton's current tolerance 10 pA (abstol, 1 pA by
+* default) and 10 fS from every node to ground: with the second channel the supply ramp's first
+* microsecond stopped with 'timestep too small' at avdd in some runs, by chance of the setting,
+* the corner and the element order, as the dvdd_ok bench's trips did (design notes, sections 4
+* and 10). The shunts put 16 fA at most on a held 0.2 pF plate, under 1 uV over a conversion.
+.options abstol=1e-11 rshunt=1e14 reltol=1e-5
 
 .param stimulus=0
 .if (stimulus == 1)

@@ -141,5 +141,5 @@ otherwise.
 | An analog core without the 17 plain shifters, its commands from B-sources scaled by avdd, ran a 5 us start in over 150 s against 48 s for the whole macro | not found: the run crawled through the first 200 ns of the supply ramp | not taken; the dual benches run the whole macro |
 | Channel B's INL read 2.0% in a dual conversion, A's 0.13% | B's reset is the shared one through a NOR and an inverter, so it releases about 1 ns later; the fit started at A's release and took B's release kick into its window | each channel's ramp is fitted from its own reset release (meas/dual.py) |
 | The model bench's transient of the two channels stopped at 48 ns with 'timestep too small' at avdd when the deck was assembled by the bench (.tran 1n), and ran when signoff assembled it | the first step after t = 0 with every node at 0 V; the element order differs between the two decks | dual.sp's first step 2 ns, as crosstalk.sp's |
-| In the first clean-clone CI run with the second channel (commit 38b8afb), the channel at tt, csel 1 and at tint 3 and six of the twelve model runs stopped with 'timestep too small' at avdd between 0.35 and 0.65 us of the supply ramp (avdd 1.15 V at tt); the same decks ran at other settings and corners. With 10 fS from every node (rshunt 1e14) the next run (f767f55) stopped at tt, csel 2, ss_cold, csel 1 and one model run instead | Newton fails at one event of the ramp, at the same avdd in every deck, and only by chance of the element order and the first step; channel B's open pair leaves nodes held only by off devices. Not isolated further | abstol 1e-11 with the shunts in benches/rig.inc: the three failing runs of f767f55 (channel tt csel 2 and ss_cold csel 1, model tt csel 1), reproduced, ran through with no more points. abstol 1e-10, reltol 1e-5 (twice the points) and chgtol 1e-16 (three times) also ran; a 2 ns first step ran some and not others; gmin 1e-10 and itl4 40 did not |
+| In the first clean-clone CI run with the second channel (commit 38b8afb), the channel at tt, csel 1 and at tint 3 and six of the twelve model runs stopped with 'timestep too small' at avdd between 0.35 and 0.65 us of the supply ramp (avdd 1.15 V at tt); the same decks ran at other settings and corners. With 10 fS from every node (rshunt 1e14) the next run (f767f55) stopped at tt, csel 2, ss_cold, csel 1 and one model run instead | Newton fails at one event of the ramp, at the same avdd in every deck, and only by chance of the element order and the first step; channel B's open pair leaves nodes held only by off devices. Not isolated further | abstol 1e-11 with the shunts ran the three failing runs of f767f55 (channel tt csel 2 and ss_cold csel 1, model tt csel 1), reproduced, with no more points, but the run of b175a0d then stopped at ff_hot, csel 0 (0.32 us) and ss_cold, csel 3 (0.65 us). reltol 1e-5, as the dvdd_ok bench has it, ran all five reproduced failures, at 2 to 4 times the points of the first microsecond; benches/rig.inc sets it with abstol 1e-11 and the shunts. chgtol 1e-16 also ran (three times the points); a 2 ns first step ran some and not others; gmin 1e-10 and itl4 40 did not |
 | Crosstalk at ff_hot, csel 0 read 0.142% FS (B by A at full scale) and 0.103% (A by B at full scale), against 0.1%, while the over-range cases read 0.064 and 0.016% and tt and ss_cold 0.034% at most (same CI run) | not the bias: the move is in the victim's reset read (-1.4 mV of B's at ff_hot), not in its ramp. Both pairs' top plates sample the shared inn while the hold amplifier holds it in unity gain, and the lit channel's ramp drives its tracking capacitors' current (about 24 nA each at full scale) into inn at that moment; the over-ranged channel has stopped ramping by the end sample, which changes the balance of the two samples. Not yet confirmed by a run | open: rows crosstalk_b_by_a and crosstalk_a_by_b stand in signoff/pending with these figures (first attempt) |
