@@ -162,8 +162,13 @@ that everything that failed stands in signoff/pending, with its reason. It also 
 XSPICE and the Icarus bridge, Icarus Verilog, Magic, Netgen and KLayout, a Python with the klayout
 module ($PYTHON_EXE) for the layout script, and the IHP SG13G2 kit under $PDK_ROOT. `.ci/run`
 checks for these and runs `make test`. In the CI run of commit 2a49952 (`bash .ci/run` in a fresh
-clone with an empty HOME, 8 cores) both configurations ended SIGNOFF PASS, and `make test` took
-1348 s.
+clone with an empty HOME, 8 cores), before the second channel, both configurations ended SIGNOFF
+PASS, and `make test` took 1348 s; the results above and doc/datasheet.md come from that run. With
+the second channel, the clean-clone run of commit 38b8afb took 39.5 minutes (dhow_ramp.toml spec
+1985 s, faults 339 s) and failed: the channel at tt, csel 1 and at tint 3 and six of the twelve
+model runs stopped in the supply ramp, which benches/rig.inc now avoids with tighter solver
+tolerances (doc/design-notes.md, section 10), and the crosstalk rows missed at ff_hot, which
+stand in signoff/pending.
 
 More targets are run by hand and recorded, not run in CI:
 
