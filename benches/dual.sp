@@ -12,7 +12,8 @@ dhow-ramp dual mode: both channels at full scale, then channel A alone
 * 1; make rtl, rtl/dhow_seq_record.sv with en at 2 us, dual dropped at 21.2 us), so this deck's
 * en, dual and tint must stay as the recording has them. The model bench runs this deck as its
 * transistor run; where no dual-mode row reads the single conversion (csel 1 and 2) it sets
-* conversions to 1 and the run stops after the dual one.
+* conversions to 1 and the run stops at the single conversion's release, after the mode change's
+* wake, which bounds the dual one.
 .param csel=0
 .param vdet_v=1.0
 .param t_en=2u
@@ -21,7 +22,7 @@ dhow-ramp dual mode: both channels at full scale, then channel A alone
 .param dual=1 stimulus=1                         $ after rig.inc: the last .param holds
 .param t_rel={t_en + 0.25u + t_wake}            $ first reset release
 .param conversions=2                             $ 1: the dual conversion alone
-.param t_stop={t_rel + 23.4u + (conversions > 1 ? t_wake + 16.6u : 0) + 0.35u}   $ dual, wake, single, next release
+.param t_stop={t_rel + 23.4u + t_wake + (conversions > 1 ? 16.6u : 0) + 0.35u}   $ dual, wake, single, next release
 
 .save time v(vout) v(xdut.rst_h) v(xdut.xcore.rst_b_h) v(held0) v(held1) v(held2) v(xdut.top_r_h) v(xdut.top_e_h)
 + v(xdut.top_r_b_h) v(xdut.top_e_b_h) v(xdut.xcore.out) v(xdut.xcore.out_b) i(vmeas) i(vmeas_b) i(vavdd)

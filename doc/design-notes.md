@@ -143,3 +143,4 @@ otherwise.
 | The model bench's transient of the two channels stopped at 48 ns with 'timestep too small' at avdd when the deck was assembled by the bench (.tran 1n), and ran when signoff assembled it | the first step after t = 0 with every node at 0 V; the element order differs between the two decks | dual.sp's first step 2 ns, as crosstalk.sp's |
 | In the first clean-clone CI run with the second channel (commit 38b8afb), the channel at tt, csel 1 and at tint 3 and six of the twelve model runs stopped with 'timestep too small' at avdd between 0.35 and 0.65 us of the supply ramp (avdd 1.15 V at tt); the same decks ran at other settings and corners. With 10 fS from every node (rshunt 1e14) the next run (f767f55) stopped at tt, csel 2, ss_cold, csel 1 and one model run instead | Newton fails at one event of the ramp, at the same avdd in every deck, and only by chance of the element order and the first step; channel B's open pair leaves nodes held only by off devices. Not isolated further | abstol 1e-11 with the shunts ran the three failing runs of f767f55 (channel tt csel 2 and ss_cold csel 1, model tt csel 1), reproduced, with no more points, but the run of b175a0d then stopped at ff_hot, csel 0 (0.32 us) and ss_cold, csel 3 (0.65 us). reltol 1e-5, as the dvdd_ok bench has it, ran all five reproduced failures, at 2 to 4 times the points of the first microsecond; benches/rig.inc sets it with abstol 1e-11 and the shunts. chgtol 1e-16 also ran (three times the points); a 2 ns first step ran some and not others; gmin 1e-10 and itl4 40 did not |
 | Crosstalk at ff_hot, csel 0 read 0.142% FS (B by A at full scale) and 0.103% (A by B at full scale), against 0.1%, while the over-range cases read 0.064 and 0.016% and tt and ss_cold 0.034% at most (same CI run) | not the bias: the move is in the victim's reset read (-1.4 mV of B's at ff_hot), not in its ramp. Both pairs' top plates sample the shared inn while the hold amplifier holds it in unity gain, and the lit channel's ramp drives its tracking capacitors' current (about 24 nA each at full scale) into inn at that moment; the over-ranged channel has stopped ramping by the end sample, which changes the balance of the two samples. Not yet confirmed by a run | open: rows crosstalk_b_by_a and crosstalk_a_by_b stand in signoff/pending with these figures (first attempt) |
+| In the clean-clone run of b6880c8 every model run at csel 1 and 2 failed: 'conversion 0 needs releases 0 and 1; the run has 1' | those runs stop after the dual conversion, and dual.sp drops dual in it, so the next release waits the mode change's wake (8 us); the run stopped before it, and a conversion is bounded by the next release | the dual-only run stops at that release, after the wake: t_stop = t_rel + 23.4 us + t_wake + 0.35 us (8 us of quiet replay) |
