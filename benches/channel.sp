@@ -39,7 +39,12 @@ Rstep step_n 0 1meg
 .tran 1n {t_stop} 0 20n uic
 
 .control
+* rig.inc's reltol 1e-5 holds while the supplies come up; from 1.5 us the configuration's 1e-4
+stop when time > 1.5u
 run
+delete all
+option reltol=1e-4
+resume
 set wr_singlescale
 set wr_vecnames
 wrdata channel.txt v(xdut.xcore.out) v(vout) v(din) v(vdet) i(vmeas) i(vavdd) v(xdut.rst_h) v(xdut.top_r_h) v(xdut.top_e_h) v(held0) v(held1) v(csel_n) v(tint_n) v(xdut.pd_h) v(xdut.xcore.xhold.g_az) v(xdut.xcore.xsh_a.g_or) v(xdut.xcore.xsh_a.g_oe) v(xdut.xcore.xsh_a.g_ir) v(xdut.xcore.xsh_a.g_ie) v(xdut.xcore.xsh_a.tr) v(xdut.xcore.xsh_a.te)

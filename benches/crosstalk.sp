@@ -1,20 +1,20 @@
-dhow-ramp crosstalk: each channel's read with the other dark, at full scale and over-ranged
+dhow-ramp crosstalk: one channel's read with the other dark, at full scale and over-ranged
 * ------------------------------------------------------------------------------------------
-* crosstalk.sp : six dual conversions with stepped photocurrents, the sequencer replayed
+* crosstalk.sp : three dual conversions with one channel's photocurrent stepped, the sequencer
+* replayed
 * ------------------------------------------------------------------------------------------
-* Photocurrents in units of each channel's full scale, (A, B) per conversion, numbered from 0:
-*   0 (0, 0)   first after the wake; gives the drift against 3
-*   1 (1, 0)   B's read with A at full scale
-*   2 (2, 0)   B's read with A over-ranged: out_A reaches the load stack's floor before the end
-*              sample, A's load leaves saturation (design review B1)
-*   3 (0, 0)   both dark: the reference of every comparison
-*   4 (0, 1)   A's read with B at full scale
-*   5 (0, 2)   A's read with B over-ranged
-* Each step falls 10 clocks after an end sample, while both CTIAs are in reset and their detector
-* resets carry the current, so every ramp sees a steady current. The sequencer's outputs are
-* replayed from build/rtl/replay/dual_t0.inc (rig.inc's stimulus 2; make rtl,
-* rtl/dhow_seq_record.sv, en at 2 us, dual throughout), so this deck's en, dual and tint must stay
-* as the recording has them.
+* aggressor 0 lights channel A and keeps B dark; aggressor 1 lights B and keeps A dark. The lit
+* channel's photocurrent, in units of its full scale, per conversion numbered from 0:
+*   0   0   both dark: the reference
+*   1   1   the dark channel's read with the other at full scale
+*   2   2   the same with the other over-ranged: its out reaches the load stack's floor before
+*           the end sample, its load leaves saturation (design review B1)
+* Each step falls 0.55 us before a reset release, after the last read of the conversion before
+* (B's end read ends 0.6 us before the release) and while both CTIAs are in reset with their
+* detector resets carrying the current, so each conversion sees one steady current from its
+* release to its last read, as a steady light gives. The sequencer's outputs are replayed from
+* build/rtl/replay/dual_t0.inc (rig.inc's stimulus 2; make rtl, rtl/dhow_seq_record.sv, en at
+* 2 us, dual throughout), so this deck's en, dual and tint must stay as the recording has them.
 .param csel=0
 .param vdet_v=1.0
 .param t_en=2u
@@ -24,24 +24,32 @@ dhow-ramp crosstalk: each channel's read with the other dark, at full scale and 
 .param iph=0 iph_b=0                             $ rig.inc's own sources carry nothing here
 .param t_rel={t_en + 0.25u + t_wake}             $ first reset release
 .param t_per=23.4u                               $ a dual conversion at tint 0
-.param t_stop={t_rel + 6*t_per + 0.35u}
-.param fs_a={1.2*cf_nom/t_ramp} fs_b={1.2*cf_nom_b/t_ramp}
-.param t1={t_rel + 11u} t2={t1 + t_per} t3={t2 + t_per} t4={t3 + t_per} t5={t4 + t_per}
+.param t_stop={t_rel + 3*t_per + 0.35u}
+.param aggressor=0                               $ 0: A lit, B dark; 1: B lit, A dark
+.param fs_a={1.2*cf_nom/t_ramp*(aggressor == 0)} fs_b={1.2*cf_nom_b/t_ramp*(aggressor == 1)}
+.param t1={t_rel + t_per - 0.55u} t2={t1 + t_per}
 
 * stepped photocurrents: conversion k's current from t_k on, 2 ns steps while both cores are in reset
-Ixa vdet_s pd_a pwl(0 0 {t1} 0 {t1+2n} {fs_a} {t2} {fs_a} {t2+2n} {2*fs_a} {t3} {2*fs_a} {t3+2n} 0)
-Ixb vdet_s pd_b_a pwl(0 0 {t4} 0 {t4+2n} {fs_b} {t5} {fs_b} {t5+2n} {2*fs_b})
+Ixa vdet_s pd_a pwl(0 0 {t1} 0 {t1+2n} {fs_a} {t2} {fs_a} {t2+2n} {2*fs_a})
+Ixb vdet_s pd_b_a pwl(0 0 {t1} 0 {t1+2n} {fs_b} {t2} {fs_b} {t2+2n} {2*fs_b})
+Vaggr aggr_n 0 {aggressor}                       $ which channel is lit, for the post
+Raggr aggr_n 0 1meg
 
 .save time v(vout) v(xdut.rst_h) v(xdut.xcore.rst_b_h) v(held0) v(held1) v(held2) v(xdut.top_r_h) v(xdut.top_e_h)
 + v(xdut.top_r_b_h) v(xdut.top_e_b_h) v(xdut.xcore.out) v(xdut.xcore.out_b) i(vmeas) i(vmeas_b) i(vavdd)
-+ v(csel_n) v(cselb_n)
++ v(csel_n) v(cselb_n) v(aggr_n)
 
 .tran 2n {t_stop} 0 20n uic
 
 .control
+* rig.inc's reltol 1e-5 holds while the supplies come up; from 1.5 us the configuration's 1e-4
+stop when time > 1.5u
 run
+delete all
+option reltol=1e-4
+resume
 set wr_singlescale
 set wr_vecnames
-wrdata crosstalk.txt v(vout) v(xdut.rst_h) v(xdut.xcore.rst_b_h) v(held0) v(held1) v(held2) v(xdut.top_r_h) v(xdut.top_e_h) v(xdut.top_r_b_h) v(xdut.top_e_b_h) v(xdut.xcore.out) v(xdut.xcore.out_b) i(vmeas) i(vmeas_b) i(vavdd) v(csel_n) v(cselb_n)
+wrdata crosstalk.txt v(vout) v(xdut.rst_h) v(xdut.xcore.rst_b_h) v(held0) v(held1) v(held2) v(xdut.top_r_h) v(xdut.top_e_h) v(xdut.top_r_b_h) v(xdut.top_e_b_h) v(xdut.xcore.out) v(xdut.xcore.out_b) i(vmeas) i(vmeas_b) i(vavdd) v(csel_n) v(cselb_n) v(aggr_n)
 .endc
 .end

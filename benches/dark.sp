@@ -17,7 +17,12 @@ dhow-ramp dark pedestal: one conversion without photocurrent
 .tran 1n {t_stop} 0 20n uic
 
 .control
+* rig.inc's reltol 1e-5 holds while the supplies come up; from 1.5 us the configuration's 1e-4
+stop when time > 1.5u
 run
+delete all
+option reltol=1e-4
+resume
 set wr_singlescale
 set wr_vecnames
 wrdata dark.txt v(vout) i(vmeas) v(xdut.rst_h) v(xdut.top_r_h) v(xdut.top_e_h) v(held0) v(held1)

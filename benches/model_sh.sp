@@ -82,17 +82,17 @@ Roff    off_s    off    1k
 Roffb   offb_s   offb   1k
 
 * the two copies, each into 10 pF; hold is the read pair's in_e
-Xhold_a avdd 0 vcm_a inn_a vout_a vout_a vbsh_a pd pdb az azb in_e in_eb free_ra free_ia
+Xhold_a avdd 0 vcm_a inn_a vo_a vo_a vout_a vbsh_a pd pdb az azb in_e in_eb free_ra free_ia
 + ok_ra ok_ia sh_hold
-Xread_a avdd 0 vin_a inn_a vout_a top_r top_rb in_r in_rb out_r out_rb top_e top_eb
+Xread_a avdd 0 vin_a inn_a vo_a top_r top_rb in_r in_rb out_r out_rb top_e top_eb
 + in_e in_eb out_e out_eb ok_ra free_ra sh_pair
-Xidle_a avdd 0 vin_i inn_a vout_a off offb off offb off offb off offb off offb off offb
+Xidle_a avdd 0 vin_i inn_a vo_a off offb off offb off offb off offb off offb off offb
 + ok_ia free_ia sh_pair
-Xhold_b avdd 0 vcm_b inn_b vout_b vout_b vbsh_b pd pdb az azb in_e in_eb free_rb free_ib
+Xhold_b avdd 0 vcm_b inn_b vo_b vo_b vout_b vbsh_b pd pdb az azb in_e in_eb free_rb free_ib
 + ok_rb ok_ib sh_hold
-Xread_b avdd 0 vin_b inn_b vout_b top_r top_rb in_r in_rb out_r out_rb top_e top_eb
+Xread_b avdd 0 vin_b inn_b vo_b top_r top_rb in_r in_rb out_r out_rb top_e top_eb
 + in_e in_eb out_e out_eb ok_rb free_rb sh_pair
-Xidle_b avdd 0 vin_i inn_b vout_b off offb off offb off offb off offb off offb off offb
+Xidle_b avdd 0 vin_i inn_b vo_b off offb off offb off offb off offb off offb off offb
 + ok_ib free_ib sh_pair
 Cload_a vout_a 0 10p
 Cload_b vout_b 0 10p

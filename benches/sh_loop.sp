@@ -48,9 +48,9 @@ Xpai   avddi 0 vini  inni b_idle on_i off_i on_i off_i off_i on_i on_i off_i on_
 + oka_i fra_i sh_pair
 Xpbi   avddi 0 vinbi inni b_idle on_i off_i on_i off_i off_i on_i on_i off_i on_i off_i off_i on_i
 + okb_i frb_i sh_pair
-Xholdi avddi 0 vcmi inni a_idle b_idle vbshi pdi pdbi on_i off_i on_i off_i fra_i frb_i oka_i okb_i
-+ sh_hold
-CLi    b_idle 0 10p
+Xholdi avddi 0 vcmi inni a_idle b_idle pin_i vbshi pdi pdbi on_i off_i on_i off_i fra_i frb_i oka_i
++ okb_i sh_hold
+CLi    pin_i 0 10p
 Vinj_idle b_idle a_idle dc 0 ac 1
 Iinj_idle 0 a_idle dc 0 ac 0
 
@@ -81,9 +81,9 @@ Xpar   avddr 0 vinr  innr b_read on_r off_r off_r on_r on_r off_r off_r on_r off
 + oka_r fra_r sh_pair
 Xpbr   avddr 0 vinbr innr b_read off_r on_r off_r on_r off_r on_r off_r on_r off_r on_r off_r on_r
 + okb_r frb_r sh_pair
-Xholdr avddr 0 vcmr innr a_read b_read vbshr pdr pdbr off_r on_r off_r on_r fra_r frb_r oka_r okb_r
-+ sh_hold
-CLr    b_read 0 10p
+Xholdr avddr 0 vcmr innr a_read b_read pin_r vbshr pdr pdbr off_r on_r off_r on_r fra_r frb_r oka_r
++ okb_r sh_hold
+CLr    pin_r 0 10p
 Vinj_read b_read a_read dc 0 ac 1
 Iinj_read 0 a_read dc 0 ac 0
 Rdcr   b_read innr 1e9

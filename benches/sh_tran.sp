@@ -121,10 +121,10 @@ Xdaz az    azb    drv_gap4 t1={t_az} t2={t_az2} t3={t_az2o} t4={t_az3} t5={t_az3
 * hold stage and both pairs, 10 pF load
 * ------------------------------------------------------------
 * hold is pair a's in_e command, as in the macro.
-Xhold avdd 0 vcm inn vout vout vbsh pd pdb az azb in_e in_eb free_a free_b ok_a ok_b sh_hold
-Xsh_a avdd 0 vin   inn vout top_r top_rb in_r in_rb out_r out_rb top_e top_eb
+Xhold avdd 0 vcm inn vo vo vout vbsh pd pdb az azb in_e in_eb free_a free_b ok_a ok_b sh_hold
+Xsh_a avdd 0 vin   inn vo top_r top_rb in_r in_rb out_r out_rb top_e top_eb
 + in_e in_eb out_e out_eb ok_a free_a sh_pair
-Xsh_b avdd 0 vin_b inn vout top_r_b top_rb_b in_r_b in_rb_b out_r_b out_rb_b top_e_b top_eb_b
+Xsh_b avdd 0 vin_b inn vo top_r_b top_rb_b in_r_b in_rb_b out_r_b out_rb_b top_e_b top_eb_b
 + in_e_b in_eb_b out_e_b out_eb_b ok_b free_b sh_pair
 Cload vout 0 10p
 

@@ -15,6 +15,7 @@ with the reason, in the tables that hold it."""
 
 import argparse
 import json
+import itertools
 import math
 import re
 import sys
@@ -285,9 +286,9 @@ class Run:
         spec = self.config.rows[row]
         bench, name = spec["figure"].split(".", 1)
         found, runs = {}, 0
-        tint = spec.get("at", {}).get("tint")
+        fixed = {key: value for key, value in spec.get("at", {}).items() if key != "csel"}
         for point in expected(self.config, row):
-            folder = self.folder_of(bench, *point, must=False, tint=tint)
+            folder = self.folder_of(bench, *point, must=False, fixed=fixed)
             if folder is None:
                 continue
             runs += 1
@@ -298,12 +299,17 @@ class Run:
             raise DatasheetError(f"{self.folder / 'values.csv'}: no row {row}, and no run of {bench} beside it")
         return found
 
-    def folder_of(self, bench, corner, setting, sample=None, must=True, tint=None):
-        """A bench run's own folder, such as spec/BENCH/CORNER_csel_N (CORNER_csel_N_tint_T)."""
+    def folder_of(self, bench, corner, setting, sample=None, must=True, fixed=None):
+        """A bench run's own folder, such as spec/BENCH/CORNER_csel_N, with a row's other settings
+        (fixed, one value each) among csel in the name's order: CORNER_csel_N_tint_T,
+        CORNER_aggressor_A_csel_N. signoff writes a setting as N or N.0."""
         suffix = "" if sample is None else f"_sample_{sample}"
-        tints = [""] if tint is None else [f"_tint_{int(tint)}", f"_tint_{int(tint)}.0"]
-        names = [corner + suffix] if setting is None else \
-            [f"{corner}_csel_{setting}{dot}{end}{suffix}" for dot in ("", ".0") for end in tints]
+        settings = dict(fixed or {})
+        if setting is not None:
+            settings["csel"] = setting
+        keys = sorted(settings)
+        names = [corner + "".join(f"_{key}_{int(settings[key])}{dot}" for key, dot in zip(keys, dots)) + suffix
+                 for dots in itertools.product(("", ".0"), repeat=len(keys))]
         for name in names:
             if (self.folder / bench / name).is_dir():
                 return self.folder / bench / name
@@ -343,8 +349,9 @@ def expected(config, row):
     if spec is None:
         raise DatasheetError(f"{config.name}: no row {row}")
     at = spec.get("at", {})
-    if set(at) - {"csel", "tint"} or isinstance(at.get("tint"), list):
-        raise DatasheetError(f"{config.name}: row {row} runs over {', '.join(at)}, not csel and one tint")
+    if any(isinstance(value, list) for key, value in at.items() if key != "csel"):
+        raise DatasheetError(f"{config.name}: row {row} runs over {', '.join(at)}, not csel and one value of each "
+                             "other setting")
     settings = at.get("csel", [None])
     settings = settings if isinstance(settings, list) else [settings]
     samples = list(range(1, spec["samples"] + 1)) if "samples" in spec else [None]

@@ -279,8 +279,8 @@ def main():
     for name, scale, unit in [("CF", 1e12, "pf"), ("V_RESET", 1, "v"), ("STEP", 1e3, "mv"),
                               ("TAU", 1e9, "ns"), ("I_LEAK", 1e12, "pa"), ("V_LOW", 1, "v"),
                               ("TAU_WAKE", 1e6, "us"), ("GAIN_R", 1, ""), ("GAIN_E", 1, ""),
-                              ("OFFS_R", 1e3, "mv"), ("OFFS_E", 1e3, "mv"), ("V_IDLE", 1, "v"),
-                              ("TAU_READ", 1e9, "ns")]:
+                              ("OFFS_R", 1e3, "mv"), ("OFFS_E", 1e3, "mv"), ("TAU_READ", 1e9, "ns"),
+                              ("SLEW_READ", 1e-6, "v_per_us")]:
         print_figure(f"{name.lower()}_{unit}".rstrip("_"), parameters[name] * scale)
 
 

@@ -118,7 +118,12 @@ def ctia(path):
 
 
 def sh(path, levels):
-    """S/H parameters: GAIN_R, OFFS_R, GAIN_E, OFFS_E, V_IDLE, TAU_READ, V_OFF (SI units).
+    """S/H parameters: GAIN_R, OFFS_R, GAIN_E, OFFS_E, TAU_READ, SLEW_READ, V_OFF (SI units).
+    While az is on the output switch is open and vout keeps its last level (V_OFF after
+    power-down). Both are timed on copy a's end read, which falls from the reset read's level:
+    SLEW_READ between 80% and 20% of its step, where the output stage sinks its bias current from
+    the pin's 10 pF, and TAU_READ between 10% and 2.5%, where the loop settles, as the model's
+    read does: first order, its fall limited to the slew rate.
 
     levels maps v1a, v2a, v1b, v2b to the two copies' reset and end levels (V)."""
     table = read_table(path, SH_COLUMNS, minimum_rows=100)
@@ -146,19 +151,22 @@ def sh(path, levels):
     gain_e = (reads["a"][1] - reads["b"][1]) / spans[1]
 
     vout = table["v(vout_a)"]
-    idle = ramp.value_at(time, vout, idle_end - 20e-9)
-    target = reads["a"][0]
-    if abs(target - idle) < 0.1:
-        raise MeasureError("copy a's reset read starts too near its idle level to time it")
-    direction = 1 if target > idle else -1
-    settle = ramp.first_crossing(time, vout, idle + (1 - math.exp(-1)) * (target - idle), direction,
-                                 reset_flip, "reset read settling")
+    # the end read falls from the reset read's level: at the output stage's slew rate between 80%
+    # and 20% of its step, then settling, timed between 10% and 2.5% of the step left
+    high = ramp.value_at(time, vout, end_flip)
+    low = reads["a"][1]
+    if high - low < 0.2:
+        raise MeasureError(f"copy a's end read falls only {high - low:.3g} V, too little to time it")
+    t80 = ramp.first_crossing(time, vout, low + 0.8 * (high - low), -1, end_flip, "end read slew start")
+    t20 = ramp.first_crossing(time, vout, low + 0.2 * (high - low), -1, t80, "end read slew end")
+    t10 = ramp.first_crossing(time, vout, low + 0.1 * (high - low), -1, t20, "end read settling")
+    t2 = ramp.first_crossing(time, vout, low + 0.025 * (high - low), -1, t10, "end read settled")
     return {
         "GAIN_R": gain_r,
         "OFFS_R": reads["a"][0] - gain_r * levels["v1a"],
         "GAIN_E": gain_e,
         "OFFS_E": reads["a"][1] - gain_e * levels["v2a"],
-        "V_IDLE": idle,
-        "TAU_READ": settle - reset_flip,
+        "TAU_READ": (t2 - t10) / math.log(4.0),
+        "SLEW_READ": 0.6 * (high - low) / (t20 - t80),
         "V_OFF": ramp.value_at(time, vout, wake - 50e-9),
     }

@@ -25,8 +25,8 @@
 //   OFFS_R     V     sh           read of the reset sample, offset
 //   GAIN_E     V/V   sh           read of the end sample, slope
 //   OFFS_E     V     sh           read of the end sample, offset
-//   V_IDLE     V     sh           vout with az on (hold amplifier in unity gain)
-//   TAU_READ   s     sh           settling of vout at the start of a read
+//   TAU_READ   s     sh           settling of vout at the start of a read, from the level it kept
+//   SLEW_READ  V/s   sh           fastest fall of vout in a read (the output stage's sink into 10 pF)
 //   V_OFF      V     sh           vout in power-down (output parked)
 //   V_RESET_B  V     ctia         channel B: CTIA output in reset, settled
 //   TAU_WAKE_B s     ctia         channel B: settling of the reset level after pd_b release
@@ -60,8 +60,8 @@ module dhow_ramp_rnm #(
   parameter real OFFS_R   = 6.39e-3,
   parameter real GAIN_E   = 0.9999,
   parameter real OFFS_E   = 6.60e-3,
-  parameter real V_IDLE   = 1.649,
   parameter real TAU_READ = 82e-9,
+  parameter real SLEW_READ = 2.5e6,
   parameter real V_OFF    = 0.0,
   parameter real V_RESET_B  = V_RESET,
   parameter real TAU_WAKE_B = TAU_WAKE,
@@ -233,6 +233,14 @@ module dhow_ramp_rnm #(
     vout     = V_OFF;
   end
 
+  // One step of a read: first-order toward the level, a fall limited to the slew rate.
+  function automatic real read_step(input real error);
+    real step;
+    step = error * (1.0 - $exp(-DT / TAU_READ));
+    if (step < -SLEW_READ * DT) step = -SLEW_READ * DT;
+    return step;
+  endfunction
+
   // Power-down parks the state, and the loop waits for power to return, so long gaps between
   // bursts cost no steps.
   logic parked = 1'b0;
@@ -278,19 +286,21 @@ module dhow_ramp_rnm #(
     v_ctia   = v_out[A];
     v_ctia_b = v_out[B];
 
-    // hold amplifier: unity gain, a read, or holding its output
+    // hold amplifier: a read, or holding its output; with az on the output switch is open and
+    // vout keeps the last read (V_OFF after power-down). A read settles toward its level with
+    // TAU_READ and falls no faster than SLEW_READ.
     if (!powered)
       vout = V_OFF;
     else if (az === 1'b1)
-      vout = vout + (V_IDLE - vout) * (1.0 - $exp(-DT / TAU_READ));
+      vout = vout;
     else if (reading && out_r === 1'b1 && top_r_on[A])
-      vout = vout + (GAIN_R * s_r[A] + OFFS_R - vout) * (1.0 - $exp(-DT / TAU_READ));
+      vout = vout + read_step(GAIN_R * s_r[A] + OFFS_R - vout);
     else if (reading && out_e === 1'b1 && top_e_on[A])
-      vout = vout + (GAIN_E * s_e[A] + OFFS_E - vout) * (1.0 - $exp(-DT / TAU_READ));
+      vout = vout + read_step(GAIN_E * s_e[A] + OFFS_E - vout);
     else if (reading && out_r_b === 1'b1 && top_r_on[B])
-      vout = vout + (GAIN_R * s_r[B] + OFFS_R - vout) * (1.0 - $exp(-DT / TAU_READ));
+      vout = vout + read_step(GAIN_R * s_r[B] + OFFS_R - vout);
     else if (reading && out_e_b === 1'b1 && top_e_on[B])
-      vout = vout + (GAIN_E * s_e[B] + OFFS_E - vout) * (1.0 - $exp(-DT / TAU_READ));
+      vout = vout + read_step(GAIN_E * s_e[B] + OFFS_E - vout);
 
     parked = !powered;
   end

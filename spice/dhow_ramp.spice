@@ -92,12 +92,13 @@ Xctia avdd vss din vdet g out out vbp vcp vcn vbn sel0 sel1 sel2 sel3 sel0b sel1
 Xctia_b avdd vss din_b vdet g_b out_b out_b vbp vcp_b vcn_b vbn_b selb0 selb1 selb2 selb3
 + selb0b selb1b selb2b selb3b rst_b_h rst_b_hb drst_b_h drst_b_hb ctia_core
 
-* sample-and-hold: two pairs on one hold amplifier, its output joined to vout here
-Xsh_a avdd vss out inn vout top_r_h top_r_hb in_r_h in_r_hb out_r_h out_r_hb top_e_h top_e_hb
+* sample-and-hold: two pairs on one hold amplifier, its output joined to its switches' side vo
+* here; vout is the pin, behind the hold stage's output switch
+Xsh_a avdd vss out inn vo top_r_h top_r_hb in_r_h in_r_hb out_r_h out_r_hb top_e_h top_e_hb
 + in_e_h in_e_hb out_e_h out_e_hb ok_a free_a sh_pair
-Xsh_b avdd vss out_b inn vout top_r_b_h top_r_b_hb in_r_b_h in_r_b_hb out_r_b_h out_r_b_hb
+Xsh_b avdd vss out_b inn vo top_r_b_h top_r_b_hb in_r_b_h in_r_b_hb out_r_b_h out_r_b_hb
 + top_e_b_h top_e_b_hb in_e_b_h in_e_b_hb out_e_b_h out_e_b_hb ok_b free_b sh_pair
-Xhold avdd vss vcm inn vout vout vbsh pd_h pd_hb az_h az_hb in_e_h in_e_hb free_a free_b ok_a ok_b
+Xhold avdd vss vcm inn vo vo vout vbsh pd_h pd_hb az_h az_hb in_e_h in_e_hb free_a free_b ok_a ok_b
 + sh_hold
 
 * wire loads between blocks

@@ -69,40 +69,44 @@ class DualConversion(unittest.TestCase):
 
 
 class Crosstalk(unittest.TestCase):
-    def differences(self, b_moves, a_moves):
-        a = [0.010, 1.164, 1.17, 0.010, 0.010, 0.010]
-        b = [0.020, 0.020, 0.020, 0.020, 1.164, 1.17]
-        b[1] += b_moves[0]
-        b[2] += b_moves[1]
-        a[4] += a_moves[0]
-        a[5] += a_moves[1]
-        return {"a": a, "b": b}
+    def differences(self, lit, moves):
+        """Three conversions with channel `lit` at 0, 1 and 2 times full scale; the dark one's
+        read moved by moves[0] and moves[1] in conversions 1 and 2."""
+        dark = [0.010, 0.010 + moves[0], 0.010 + moves[1]]
+        bright = [0.020, 1.164, 1.17]
+        return {"a": bright, "b": dark} if lit == "a" else {"a": dark, "b": bright}
 
-    def test_known_answer(self):
-        result = crosstalk_post.figures(self.differences((0.0012, -0.0024), (0.0006, 0.0)))
+    def test_known_answer_a_lit(self):
+        result = crosstalk_post.figures(self.differences("a", (0.0012, -0.0024)), "a")
+        self.assertEqual(set(result), {"xt_b_by_a_fs_pct", "xt_b_by_a_over_pct", "xt_b_by_a_pct"})
         self.assertAlmostEqual(result["xt_b_by_a_fs_pct"], 0.1, places=9)
         self.assertAlmostEqual(result["xt_b_by_a_over_pct"], 0.2, places=9)
         self.assertAlmostEqual(result["xt_b_by_a_pct"], 0.2, places=9)
+
+    def test_known_answer_b_lit(self):
+        result = crosstalk_post.figures(self.differences("b", (0.0006, 0.0)), "b")
+        self.assertEqual(set(result), {"xt_a_by_b_fs_pct", "xt_a_by_b_over_pct", "xt_a_by_b_pct"})
+        self.assertAlmostEqual(result["xt_a_by_b_fs_pct"], 0.05, places=9)
         self.assertAlmostEqual(result["xt_a_by_b_pct"], 0.05, places=9)
-        self.assertAlmostEqual(result["drift_pct"], 0.0, places=9)
 
     def test_worst_in_both_orders(self):
-        first = crosstalk_post.figures(self.differences((0.0024, 0.0012), (0.0012, 0.0024)))
-        second = crosstalk_post.figures(self.differences((0.0012, 0.0024), (0.0024, 0.0012)))
+        first = crosstalk_post.figures(self.differences("a", (0.0024, 0.0012)), "a")
+        second = crosstalk_post.figures(self.differences("a", (0.0012, 0.0024)), "a")
         for result in (first, second):
             self.assertAlmostEqual(result["xt_b_by_a_pct"], 0.2, places=9)
-            self.assertAlmostEqual(result["xt_a_by_b_pct"], 0.2, places=9)
 
-    def test_drift_worst_channel(self):
-        moved = self.differences((0.0, 0.0), (0.0, 0.0))
-        moved["b"][0] += 0.0006
-        self.assertAlmostEqual(crosstalk_post.figures(moved)["drift_pct"], 0.05, places=9)
+    def test_wrong_lit_channel_fails(self):
+        # the deck lit A, but the post is told B: B's bright reads are not dark
+        with self.assertRaises(MeasureError):
+            crosstalk_post.figures(self.differences("a", (0.0, 0.0)), "b")
+        with self.assertRaises(MeasureError):
+            crosstalk_post.figures(self.differences("a", (0.0, 0.0)), "c")
 
     def test_short_run_fails(self):
-        moved = self.differences((0.0, 0.0), (0.0, 0.0))
-        moved["a"] = moved["a"][:5]
+        moved = self.differences("a", (0.0, 0.0))
+        moved["a"] = moved["a"][:2]
         with self.assertRaises(MeasureError):
-            crosstalk_post.figures(moved)
+            crosstalk_post.figures(moved, "a")
 
 
 class DualThenSingle(unittest.TestCase):

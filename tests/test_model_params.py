@@ -38,9 +38,12 @@ def ctia_waveform(v_pd=1.1, v_reset=2.7, tau_wake=0.5e-6, step=-5e-3, leak=50e-1
     return {"time": time, "v(out)": out, "v(pd)": pd, "v(rst)": rst, "i(vmeas)": -drive}
 
 
-def sh_waveform(levels, gains=(0.999, 0.998), offsets=(6e-3, -4e-3), idle=1.65, tau_read=60e-9):
+def sh_waveform(levels, gains=(0.999, 0.998), offsets=(6e-3, -4e-3), kept=0.0, tau_read=60e-9,
+                slew=2.5e6):
     """The S/H block run: reset sample at 8 us, end sample at 10 us, az off at 10.3 us, reset
-    read from 10.5 us, end read from 13.9 us."""
+    read from 10.5 us, end read from 13.9 us. vout keeps its level while az is on (0 V after
+    power-down, `kept` once the pins are up); each read moves toward its level first order with
+    time constant tau_read, falling no faster than `slew` V/s, as the model's reads do."""
     time = np.arange(0, 16.3e-6, 5e-9)
     columns = {"time": time,
                "v(pd)": AVDD - synthetic.step(time, 2e-6, AVDD, 5e-9),
@@ -50,10 +53,17 @@ def sh_waveform(levels, gains=(0.999, 0.998), offsets=(6e-3, -4e-3), idle=1.65, 
     for copy in ("a", "b"):
         reset = gains[0] * levels[f"v1{copy}"] + offsets[0]
         end = gains[1] * levels[f"v2{copy}"] + offsets[1]
-        vout = np.where(time < 2e-6, 0.0, idle)
-        for start, stop, level in [(10.5e-6, 12.5e-6, reset), (13.9e-6, 15.9e-6, end)]:
-            inside = (time >= start) & (time < stop)
-            vout[inside] = level + (idle - level) * np.exp(-(time[inside] - start) / tau_read)
+        vout = np.where(time < 2e-6, 0.0, kept)
+        for index in range(1, time.size):
+            step = time[index] - time[index - 1]
+            if time[index] >= 13.9e-6:
+                level = end
+            elif time[index] >= 10.5e-6:
+                level = reset
+            else:
+                continue
+            move = (level - vout[index - 1]) * (1.0 - np.exp(-step / tau_read))
+            vout[index] = vout[index - 1] + max(move, -slew * step)
         columns[f"v(vout_{copy})"] = vout
     return columns
 
@@ -129,12 +139,25 @@ class SampleHold(unittest.TestCase):
         self.assertAlmostEqual(found["GAIN_E"], 0.998, delta=1e-4)
         self.assertAlmostEqual(found["OFFS_R"], 6e-3, delta=0.1e-3)
         self.assertAlmostEqual(found["OFFS_E"], -4e-3, delta=0.1e-3)
-        self.assertAlmostEqual(found["V_IDLE"], 1.65, delta=1e-4)
+        self.assertNotIn("V_IDLE", found)
         self.assertAlmostEqual(found["TAU_READ"], 60e-9, delta=6e-9)
+        self.assertAlmostEqual(found["SLEW_READ"], 2.5e6, delta=0.1e6)
         self.assertAlmostEqual(found["V_OFF"], 0.0, delta=1e-4)
 
+    def test_read_slew_and_settling_apart(self):
+        # the reset read's time constant and the end read's slew, each in two sizes
+        for tau, slew in ((30e-9, 5e6), (60e-9, 2e6)):
+            found = self.measure(tau_read=tau, slew=slew)
+            self.assertAlmostEqual(found["TAU_READ"], tau, delta=0.1 * tau)
+            self.assertAlmostEqual(found["SLEW_READ"], slew, delta=0.05 * slew)
+
+    def test_end_read_without_fall_fails(self):
+        levels = {"v1a": 2.0, "v2a": 2.05, "v1b": 2.4, "v2b": 2.4}
+        with self.assertRaises(MeasureError):
+            self.measure(levels)
+
     def test_reads_kept_apart(self):
-        found = self.measure(gains=(0.98, 1.01), offsets=(-2e-3, 9e-3), tau_read=80e-9)
+        found = self.measure(gains=(0.98, 1.01), offsets=(-2e-3, 9e-3), tau_read=80e-9, slew=10e6)
         self.assertAlmostEqual(found["GAIN_R"], 0.98, delta=1e-4)
         self.assertAlmostEqual(found["GAIN_E"], 1.01, delta=1e-4)
         self.assertAlmostEqual(found["OFFS_R"], -2e-3, delta=0.1e-3)

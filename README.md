@@ -8,7 +8,7 @@
             |   Cdec, Cf (csel)                               |  inn, vout      |  dual tint[1:0]
  din_b -----+--[ctia_core B]-- out_b -[sh_pair B: Cs_r, Cs_e]--+--[sh_hold]-----+--> vout (10 pF)
             |   Cdec, Cf (csel_b); reset while pd_b              sh_amp, az,     |
- vdet  -----+-- drst of both cores                              vcm hold        |  held[2:0]
+ vdet  -----+-- drst of both cores                              vcm hold, pin sw|  held[2:0]
  ibias -----+-> bias_gen: master -> vbn vcn vcp of A, of B (cut by pd_b); vbsh vcm|
             | dvdd_ok -> safe;  21 x lvlshift 1.2 V -> avdd  <--------------------+-- pd pd_b rst drst
             +--------------------------------------------------------------------+   top/in/out_r,e of
@@ -43,7 +43,7 @@ under spice/.
 | ctia_net | Cf bank of 15 unit cells with switches on both plates, reset and detector-reset switches with dummies, Cdec |
 | ctia_core | ctia_amp and ctia_net, drawn (layout/ctia_core.py); placed twice, channel A and channel B |
 | sh_pair | one channel's hold capacitors Cs_r and Cs_e (0.2 pF), their top, input and output switches, break-before-make gates and slow turn-off drives (gates in sh_gates.spice); placed twice |
-| sh_hold | sh_amp, the unity-gain switch az and the vcm hold, and the interlock that lets an output switch close only while az and every other output switch of both pairs are off |
+| sh_hold | sh_amp, the unity-gain switch az, the vcm hold, the output switch that joins the pin while az is off, and the interlock that lets an output switch close only while az and every other output switch of both pairs are off |
 | sh_amp | two-stage Miller amplifier, 41 uA, driving 10 pF |
 | bias_gen | bias generator from a 1 uA input: a master, and each CTIA's own load and cascode branches (vbn, vcn, vcp), channel B's cut by pd_b; power-down |
 | dvdd_ok | core-supply detector: forces the safe state while dvdd is absent |
