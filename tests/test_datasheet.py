@@ -147,6 +147,20 @@ class FailedRuns(Folder):
         self.logs(figures)
         self.assertEqual(self.cells("ctia_pm", setting=0)["typ"], "failed")
 
+    def test_folders_of_a_row_with_other_settings(self):
+        # signoff names a run by its settings in order, each as N or N.0
+        for name in ("ff_hot_aggressor_1_csel_0", "ff_hot_aggressor_1.0_csel_0.0"):
+            folder = self.path / "crosstalk" / name
+            folder.mkdir(parents=True)
+            found = self.run_of().folder_of("crosstalk", "ff_hot", 0, fixed={"aggressor": 1})
+            self.assertEqual(found, folder)
+            folder.rmdir()
+        (self.path / "crosstalk" / "ff_hot_aggressor_0_csel_0").mkdir()
+        self.assertIsNone(self.run_of().folder_of("crosstalk", "ff_hot", 0, must=False, fixed={"aggressor": 1}))
+        (self.path / "channel" / "tt_csel_0_tint_3").mkdir(parents=True)
+        self.assertEqual(self.run_of().folder_of("channel", "tt", 0, fixed={"tint": 3}),
+                         self.path / "channel" / "tt_csel_0_tint_3")
+
     def test_missing_row_fails(self):
         self.write(["slope_ratio,tt,7.96,,schematic"])
         with self.assertRaisesRegex(datasheet.DatasheetError, "no row ctia_pm"):
