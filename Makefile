@@ -68,7 +68,7 @@ $(REPLAY)/wake_%.inc: $(REPLAY)/record_wake_%.vvp
 $(REPLAY)/dual_drop.inc: $(REPLAY)/record.vvp
 	vvp -n $< +out=$@ +en_ns=2001 +dual=1 +dual_off_ns=21200 +stop_ns=60000 > $@.log
 
-# benches/crosstalk.sp and the dual-only run of benches/dual.sp: dual throughout, three conversions
+# benches/crosstalk.sp: dual throughout, three conversions
 $(REPLAY)/dual_t0.inc: $(REPLAY)/record.vvp
 	vvp -n $< +out=$@ +en_ns=2001 +dual=1 +stop_ns=82000 > $@.log
 

@@ -39,14 +39,15 @@ Raggr aggr_n 0 1meg
 + v(xdut.top_r_b_h) v(xdut.top_e_b_h) v(xdut.xcore.out) v(xdut.xcore.out_b) i(vmeas) i(vmeas_b) i(vavdd)
 + v(csel_n) v(cselb_n) v(aggr_n)
 
-.tran 2n {t_stop} 0 20n uic
+.tran 2n {t_stop} 0 50n uic
 
 .control
 * rig.inc's reltol 1e-5 holds while the supplies come up; from 1.5 us the configuration's 1e-4
+* and a truncation-error tolerance of 15 (7 by default), as benches/rig.inc says
 stop when time > 1.5u
 run
 delete all
-option reltol=1e-4
+option reltol=1e-4 trtol=15
 resume
 set wr_singlescale
 set wr_vecnames

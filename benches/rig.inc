@@ -5,8 +5,7 @@
 * as rtl/dhow_seq_record.sv recorded them for the deck's stimulus (make rtl), en at 2 us in every
 * one: by default dual low, the deck's tint, four conversions; the wake sweep's candidate counts;
 * stimulus 1, dual from the start and dropped after the first end sample (benches/dual.sp);
-* stimulus 2, dual throughout, three conversions at tint 0 (benches/crosstalk.sp, and
-* benches/dual.sp's dual conversion alone).
+* stimulus 2, dual throughout, three conversions at tint 0 (benches/crosstalk.sp).
 * Each recorded output (node r_<name>, 0 or 1 V) is scaled to dvdd and driven through the same
 * standard-cell buffer as in rig_cosim.inc, so the macro sees the cosimulated run's pins. A
 * replay has no clock, so ngspice takes no time points for the clock's edges (design notes,
@@ -18,9 +17,11 @@
 * microsecond stopped with 'timestep too small' at avdd in some runs, by chance of the setting,
 * the corner and the element order, as the dvdd_ok bench's trips did (design notes, sections 4
 * and 10). Every deck that includes this file stops at 1.5 us, once avdd is up, and resumes at
-* reltol 1e-4: at 1e-5 throughout, each control edge's passage through the buffers, shifters
-* and switch gates took twice the points. The shunts put 16 fA at most on a held 0.2 pF plate,
-* under 1 uV over a conversion.
+* reltol 1e-4 and trtol 15, with time steps of at most 50 ns: at 1e-5 throughout, each control
+* edge's passage through the buffers, shifters and switch gates took twice the points, and the
+* CI's 30 minutes need the rest (the channel at tt, csel 0 read gain 0.977764 against 0.977852
+* at trtol 7 and 20 ns, inl 0.0557% against 0.0558%). The shunts put 16 fA at most on a held
+* 0.2 pF plate, under 1 uV over a conversion.
 .options abstol=1e-11 rshunt=1e14 reltol=1e-5
 
 .param stimulus=0

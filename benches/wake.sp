@@ -13,14 +13,15 @@ dhow-ramp wake-up: en rising, three conversions at full scale
 .save time v(xdut.xcore.out) v(vout) v(din) v(vdet) i(vmeas) i(vavdd) v(xdut.rst_h) v(xdut.top_r_h)
 + v(xdut.top_e_h) v(held0) v(held1) v(csel_n) v(xdut.pd_h)
 
-.tran 2n {t_stop} 0 20n uic
+.tran 2n {t_stop} 0 50n uic
 
 .control
 * rig.inc's reltol 1e-5 holds while the supplies come up; from 1.5 us the configuration's 1e-4
+* and a truncation-error tolerance of 15 (7 by default), as benches/rig.inc says
 stop when time > 1.5u
 run
 delete all
-option reltol=1e-4
+option reltol=1e-4 trtol=15
 resume
 set wr_singlescale
 set wr_vecnames

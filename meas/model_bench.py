@@ -4,14 +4,15 @@
 """Command bench of the real-number model. At the corner and setting that signoff sets, it
 simulates the CTIA core and the S/H in short block runs (benches/model_ctia.sp,
 benches/model_sh.sp), reads the model's parameters from them, and compares the model with the
-transistors of benches/dual.sp (tint 0, both channels at full scale): a dual conversion, then a
-single one (at csel 0 and 3, where the dual-mode rows read it; elsewhere the run stops after the
-dual conversion). The model runs with the sequencer in Icarus twice, dual from the start and
-single, each to its first conversion. end_err_pct is the worse of channel A's differences of the
-model's reset-minus-end read from the transistors' (dual, and single where run), end_err_b_pct
+transistors at full scale, tint 0. At csel 0 and 3, where the dual-mode rows read, the transistor
+run is benches/dual.sp, a dual conversion of both channels and then a single one of channel A,
+and the model runs with the sequencer in Icarus twice, dual from the start and single, each to
+its first conversion; at csel 1 and 2 both are a single conversion (benches/channel.sp), which
+keeps the CI within its time. end_err_pct is the worse of channel A's differences of the
+model's reset-minus-end read from the transistors' (dual where run, and single), end_err_b_pct
 channel B's, in % of 1.2 V. Channel B takes channel A's parameters: the two cores are one drawn netlist on
-equal bias branches, and the corners draw no mismatch. The bench also prints the transistor
-run's dual-mode figures (meas/dual.py: each channel's gain against the single-mode gain, INL,
+equal bias branches, and the corners draw no mismatch. The bench also prints the dual run's
+dual-mode figures (meas/dual.py: each channel's gain against the single-mode gain, INL,
 supply current per mode, switch overlap), which the dual-mode rows read, so that one run of the
 two-channel core serves both. Any failed simulation or measurement exits non-zero.
 
@@ -210,31 +211,38 @@ def block_parameters(folder, header, netlist, setting):
     return parameters
 
 
-# Settings at which the dual-mode rows read the single conversion that follows the dual one;
-# elsewhere the transistor run stops after the dual conversion
-SINGLE_SETTINGS = (0, 3)
+# Settings at which the dual-mode rows read: the transistor run is a dual conversion and then a
+# single one; elsewhere a single conversion
+DUAL_SETTINGS = (0, 3)
 
 
-def transistor_run(folder, header, netlist, single):
-    """benches/dual.sp's waveform: its dual conversion, and the single one after it if asked."""
-    deck = assemble("benches/dual.sp", folder, header, netlist, overrides={"conversions": 2 if single else 1})
+def transistor_run(folder, header, netlist):
+    """benches/dual.sp's waveform, its dual conversion and then a single one."""
+    deck = assemble("benches/dual.sp", folder, header, netlist)
     ngspice(deck, folder)
     return read_table(Path(folder) / "dual.txt", dual.COLUMNS + list(dual.GATES.values()), minimum_rows=100)
 
 
-def transistor_differences(table, setting, single):
-    """Reset-minus-end reads (V) of channel A and B in the dual conversion and, if asked, of A in
-    the single one."""
+def transistor_single(folder, header, netlist):
+    """Channel A's reset-minus-end read (V) in benches/channel.sp's single conversion."""
+    deck = assemble("benches/channel.sp", folder, header, netlist)
+    ngspice(deck, folder)
+    found = conversion.analyse(Path(folder) / "channel.txt")
+    return {"single": found.reset_level - found.end_level}
+
+
+def transistor_differences(table, setting):
+    """Reset-minus-end reads (V) of channel A and B in the dual conversion and of A in the single
+    one."""
     settings = {"a": setting, "b": setting}
     both = dual.conversion(table, 0, settings)
     if not both.dual:
         raise MeasureError("benches/dual.sp must begin with a dual conversion")
     result = {"a": both.channels["a"].difference, "b": both.channels["b"].difference}
-    if single:
-        alone = dual.conversion(table, 1, settings)
-        if alone.dual:
-            raise MeasureError("benches/dual.sp must give a single conversion after the dual one")
-        result["single"] = alone.channels["a"].difference
+    alone = dual.conversion(table, 1, settings)
+    if alone.dual:
+        raise MeasureError("benches/dual.sp must give a single conversion after the dual one")
+    result["single"] = alone.channels["a"].difference
     return result
 
 
@@ -253,27 +261,33 @@ def main():
 
     parameters = block_parameters(folder, header, netlist, setting)
     (folder / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
-    reads_a, reads_b = run_model(parameters, setting, stimulus_dual(current), run_us(dual=True), folder,
-                                 name="model_dual", dual=True)
+    with_dual = setting in DUAL_SETTINGS
     single, _ = run_model(parameters, setting, stimulus_channel(current), run_us(), folder)
-    if not reads_a or not reads_b or not single:
-        raise MeasureError("the model made no dual conversion or no single one")
-    model = {"a": reads_a[0][1] - reads_a[0][2], "b": reads_b[0][1] - reads_b[0][2],
-             "single": single[0][1] - single[0][2]}
-    single_too = setting in SINGLE_SETTINGS
-    table = transistor_run(folder, header, netlist, single_too)
-    transistors = transistor_differences(table, setting, single_too)
+    if not single:
+        raise MeasureError("the model made no single conversion")
+    model = {"single": single[0][1] - single[0][2]}
+    if with_dual:
+        reads_a, reads_b = run_model(parameters, setting, stimulus_dual(current), run_us(dual=True), folder,
+                                     name="model_dual", dual=True)
+        if not reads_a or not reads_b:
+            raise MeasureError("the model made no dual conversion")
+        model.update({"a": reads_a[0][1] - reads_a[0][2], "b": reads_b[0][1] - reads_b[0][2]})
+        table = transistor_run(folder, header, netlist)
+        transistors = transistor_differences(table, setting)
+    else:
+        transistors = transistor_single(folder, header, netlist)
     error = {key: 100.0 * (model[key] - transistors[key]) / ramp.FULL_SCALE for key in transistors}
 
     print_figure("end_err_pct", ramp.worst(abs(error[key]) for key in error if key != "b"))
-    print_figure("end_err_b_pct", abs(error["b"]))
+    if "b" in error:
+        print_figure("end_err_b_pct", abs(error["b"]))
     for key, label in (("a", "dual_a"), ("b", "dual_b"), ("single", "single")):
         if key in error:
             print_figure(f"end_err_{label}_signed_pct", error[key])
             print_figure(f"difference_model_{label}_v", model[key])
             print_figure(f"difference_transistors_{label}_v", transistors[key])
     # the transistor run's own figures: the dual-mode rows of the project's configuration
-    if single_too:
+    if with_dual:
         for name, value in dual.dual_then_single(table).items():
             print_figure(name, value)
     for name, scale, unit in [("CF", 1e12, "pf"), ("V_RESET", 1, "v"), ("STEP", 1e3, "mv"),

@@ -145,5 +145,5 @@ otherwise.
 | Crosstalk at ff_hot, csel 0 read 0.142% FS (B by A at full scale) and 0.103% (A by B at full scale) against 0.1% (clean-clone run of 38b8afb), and 0.140 / 0.138% with each current step moved to 0.55 us before a reset release (`signoff sim ... crosstalk --corner ff_hot`, two runs of three dual conversions) | not crosstalk: with both channels dark, the second conversion's read difference moved from the first's as much (-1.61 mV at ff_hot, B's; A's -1.66 mV), while with A lit from the start the first conversion's B read moved 0.04 mV. After each conversion's last read the hold amplifier re-zeroed with the pin's 10 pF on its output: from a dark read (3.18 V at ff_hot) its output stage, sinking 30 uA, slewed down at 2.5 V/us and reached vcm 0.57 us after az closed, rang, and was 1.5 mV off on inn when the next reset sample was taken 0.8 us after az closed. So each reset read kept part of the last read's level; the first conversion after a wake has no read before it, and the bench took it as its reference. With 0.2 pF on the pin the second conversion moved 0.1 mV | sh_hold joins the pin to the amplifier through an output switch that is on only while az is off past its dead time (fr_az): each re-zero slews the amplifier's own nodes, and vout keeps the last read meanwhile (parked at vss in power-down). Crosstalk at ff_hot after it: 0.008% (B by A, full scale) / 0.009% (over-range), 0.008 / 0.018% (A by B) (`signoff sim`, the two runs above). sh_pm rose to 76.4 / 81.5 / 87.2 deg (ff_hot / tt / ss_cold; was 68.1 / 74.9 / 82.4) and the idle loop's to 101.7 to 113.1 deg |
 | With the output switch on az's own gates, the channel at tt, csel 0 read gain 1.001 against 0.978 (the reset read 24 mV higher) | the switch closed as az opened, so the pin's charge (0 V after the wake) reached vout while inn was still joined to it, and inn floated with a wrong charge | the switch closes on fr_az, when the out switches may: gain 0.97785, inl 0.056% at tt csel 0 (0.97787, 0.067% before the switch, both at reltol 1e-4 after 1.5 us) |
 | With the output switch, the model bench at tt csel 0 read model_agree 0.18% (was 0.020%) | the model still drove vout to vcm during az, and the first read after a wake, which the block run timed, rises from 0 V; the end read falls at the output stage's slew rate, which a first-order settling left 2 mV short at the read | the model keeps vout while az is on, and a read moves first order with TAU_READ and falls no faster than SLEW_READ, both timed on the S/H block run's end read (its slope between 80% and 20% of the step, 2.33 V/us at tt, and its tail between 10% and 2.5%, 10.5 ns); V_IDLE is gone. A first try timed TAU_READ on the reset read, which rises from 0 V after the wake (131 ns), and left the model's end read 3.9 mV short (model_agree 0.33%) |
-| In the clean-clone run of b6880c8 every model run at csel 1 and 2 failed: 'conversion 0 needs releases 0 and 1; the run has 1' | those runs stop after the dual conversion, and dual.sp drops dual in it, so the next release waits the mode change's wake (8 us); the run stopped before it, and a conversion is bounded by the next release | the dual-only run replays dual throughout (build/rtl/replay/dual_t0.inc) and stops at the next release, 0.35 us after the dual conversion's end, with no mode change to wait for |
-| CI with reltol 1e-5 on every replayed bench took 66 minutes (the run that landed efedc4c) against 39.5 at 1e-4 (38b8afb) | each control edge passes a standard-cell buffer, a level shifter, a break-before-make gate and a slow turn-off, about 120 time points at 1e-4 and 250 at 1e-5 (the channel's first 3 us at tt: 1,267 against 2,614 points), and 1e-5 was needed only for the supply ramp's first microsecond | the replayed decks stop at 1.5 us, once avdd is up, and resume at reltol 1e-4 (ngspice's stop, option and resume): the channel at tt, csel 0 took 157 s against about 300 s, with gain 0.977874 and inl 0.067% (0.9779 and 0.069% at 1e-5 in the clean-clone run of b6880c8). The crosstalk bench is two runs of three dual conversions (A lit, B lit) instead of one of six, and the model bench's dual-only runs no longer wait the mode change's 8 us |
+| In the clean-clone run of b6880c8 every model run at csel 1 and 2 failed: 'conversion 0 needs releases 0 and 1; the run has 1' | those runs stop after the dual conversion, and dual.sp drops dual in it, so the next release waits the mode change's wake (8 us); the run stopped before it, and a conversion is bounded by the next release | the dual-only run stopped at the next release after the mode change's wake (commit 7640c38); the model bench now runs a single conversion (benches/channel.sp) at csel 1 and 2, and benches/dual.sp only at csel 0 and 3 |
+| CI with reltol 1e-5 on every replayed bench took 66 minutes (the run that landed efedc4c) against 39.5 at 1e-4 (38b8afb) | each control edge passes a standard-cell buffer, a level shifter, a break-before-make gate and a slow turn-off, about 120 time points at 1e-4 and 250 at 1e-5 (the channel's first 3 us at tt: 1,267 against 2,614 points), and 1e-5 was needed only for the supply ramp's first microsecond | the replayed decks stop at 1.5 us, once avdd is up, and resume at reltol 1e-4 (ngspice's stop, option and resume): the channel at tt, csel 0 took 157 s against about 300 s, with gain 0.977874 and inl 0.067% (0.9779 and 0.069% at 1e-5 in the clean-clone run of b6880c8). The crosstalk bench is two runs of three dual conversions (A lit, B lit) instead of one of six. The clean-clone run of d4453f3 then took 38.3 minutes (spec 1,814 s on 13,500 core-seconds, faults 429 s): the replayed decks also take trtol 15 and 50 ns steps after the ramp (the channel at tt, csel 0: 149 s against 178 s with three runs side by side, gain 0.977764 against 0.977852, inl 0.0557% against 0.0558%); the model bench runs a single conversion at csel 1 and 2 and the dual one only at csel 0 and 3, where the dual-mode rows read; the interlock row runs at tt, and the csel decode fault swaps the 0.25 and 0.5 pF lines and is caught by gain_tint3, one run, instead of gain_tt, four |
