@@ -337,8 +337,8 @@ class OwnRows(Folder):
         self.assertNotIn("stretch", cells[6])
         self.assertEqual(cells[8], "met")
         self.assertEqual(datasheet.own_rows(self.run_of(), locked),
-                         ["inl_tint3", "gain_tint3", "dual_gain_a", "dual_gain_b", "dual_inl_a", "dual_inl_b",
-                          "active_current_dual", "crosstalk_b_by_a", "crosstalk_a_by_b", "interlock"])
+                         ["crosstalk_b_by_a", "crosstalk_a_by_b", "inl_tint3", "gain_tint3", "dual_gain_a",
+                          "dual_gain_b", "dual_inl_a", "dual_inl_b", "active_current_dual", "interlock"])
 
     def test_locked_row_keeps_its_limit(self):
         self.write([f"inl,{where(point)},0.2,% FS,schematic" for point in datasheet.expected(CHANNEL, "inl")])
