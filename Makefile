@@ -97,14 +97,10 @@ test: unit signoff
 unit: venv
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
-# Sign-off with two simulations to a core (16 on the CI's 8): every ngspice run is one thread, so
-# the cores stay busy to the end of each phase instead of idling behind its last long runs, and
-# signoff's share for each of the four faults' copies (its jobs over the faults) is four runs.
-SIGNOFF_JOBS ?= 16
 signoff: venv rtl layout
 	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config -j $(SIGNOFF_JOBS)"; \
-	  $(SIGNOFF) run $$config -j $(SIGNOFF_JOBS) || exit 1; \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
 # Channel at the typical corner, all four settings, and the ramp plot (under build/ only)

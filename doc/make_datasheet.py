@@ -199,7 +199,8 @@ def bench_source(config, bench):
 # result files
 # ------------------------------------------------------------------------------------------
 def parse_where(text, corners, place):
-    """(corner, setting, sample) of a values.csv `where`, e.g. 'tt csel=0.0' or 'tt sample 3'."""
+    """(corner, setting, sample) of a values.csv `where`, e.g. 'tt csel=0.0', 'tt sample 3' or
+    'tt aggressor=1 csel=0'."""
     words = text.split()
     if not words or words[0] not in corners:
         raise DatasheetError(f"{place}: {text!r} names no corner of {', '.join(corners)}")
@@ -213,9 +214,10 @@ def parse_where(text, corners, place):
                 if value not in SETTINGS:
                     raise ValueError
                 setting = int(value)
-            elif word.startswith("tint="):
-                # a row runs at one tint, so the point needs no place for it
-                if float(word[5:]) not in SETTINGS:
+            elif re.fullmatch(r"[a-z]\w*=\S+", word):
+                # a row runs at one value of each other setting (tint, aggressor), so the point
+                # needs no place for it
+                if float(word.split("=", 1)[1]) not in SETTINGS:
                     raise ValueError
             elif word == "sample" and rest:
                 sample = int(rest.pop(0))

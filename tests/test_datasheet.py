@@ -192,6 +192,14 @@ class Garbled(Folder):
     def test_unknown_corner(self):
         self.expect_failure(["slope_ratio,ss_hot,7.96,,schematic"])
 
+    def test_other_settings_are_read(self):
+        self.write(["crosstalk_b_by_a,tt aggressor=0 csel=0,0.003,% FS,schematic"])
+        values, _ = datasheet.read_values(self.path / "values.csv", CORNERS)
+        self.assertEqual(values["crosstalk_b_by_a"], {("tt", 0, None): 0.003})
+        self.write(["crosstalk_b_by_a,tt aggressor=x csel=0,0.003,% FS,schematic"])
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.read_values(self.path / "values.csv", CORNERS)
+
     def test_unreadable_setting(self):
         self.expect_failure(["slope_ratio,tt csel=0.5,7.96,,schematic"])
 
