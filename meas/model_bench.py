@@ -8,7 +8,7 @@ transistors at full scale, tint 0. At csel 0 and 3, where the dual-mode rows rea
 run is benches/dual.sp, a dual conversion of both channels and then a single one of channel A,
 and the model runs with the sequencer in Icarus twice, dual from the start and single, each to
 its first conversion; at csel 1 and 2 both are a single conversion (benches/channel.sp), which
-keeps the CI within its time. end_err_pct is the worse of channel A's differences of the
+saves the CI a dual run at six of the twelve points. end_err_pct is the worse of channel A's differences of the
 model's reset-minus-end read from the transistors' (dual where run, and single), end_err_b_pct
 channel B's, in % of 1.2 V. Channel B takes channel A's parameters: the two cores are one drawn netlist on
 equal bias branches, and the corners draw no mismatch. The bench also prints the dual run's

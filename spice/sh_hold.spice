@@ -24,13 +24,12 @@ Xazp vout gb_az inn  avdd sg13_hv_pmos w=2u l=0.45u as=0.76p ad=0.76p ps=4.76u p
 
 * output switch, on while az is off past its dead time: the pin follows vout
 * through the reads and keeps the last read while az is on, so each re-zero
-* slews vout and inn alone. With the pin's 10 pF on vout the amplifier slewed it
-* down from a dark read (3.18 V at ff_hot) at 2.5 V/us and was still settling
-* 1.5 mV off when the next reset sample was taken (design notes, section 10).
-* It closes on fr_az, as the out switches may, once inn floats with its charge:
-* on az's own gates the pin's charge reached inn while az was opening and moved
-* the first read by 24 mV. It opens three gate delays after az starts to close.
-* In power-down the pin is parked at vss.
+* slews vout and inn alone, without the pin's 10 pF, and has settled before the
+* next reset sample whatever the last read's level (design notes, section 10).
+* It closes on fr_az, as the out switches may, once inn floats with its charge,
+* so the pin's charge cannot reach inn while az opens; it opens three gate
+* delays after az starts to close. fr_az's drive in Xgaz also carries its n
+* half and the inverter. In power-down the pin is parked at vss.
 Xpip g_pb fr_az avdd avdd sg13_hv_pmos w=1u l=0.45u as=0.38p ad=0.38p ps=2.76u pd=2.76u $ fr_az's complement for the p half
 Xpin g_pb fr_az vss  vss  sg13_hv_nmos w=0.5u l=0.45u as=0.19p ad=0.19p ps=1.76u pd=1.76u
 Xpsn vout fr_az pin  vss  sg13_hv_nmos w=4u l=0.45u as=1.52p ad=1.52p ps=8.76u pd=8.76u $ 1 to 2 kOhm with the p half: 20 ns into 10 pF
