@@ -443,13 +443,15 @@ model/dhow_ramp_rnm.sv is a SystemVerilog real-number model of the analog macro,
 sequencer's RTL. It models the supplies and the safe state, the power-down and the settling of
 the reset level after wake, the output step at reset release, the integration of the input and
 leakage current on the effective Cf of the setting through the loop's first-order lag, the
-output's floor, the sampling on Cs_r and Cs_e, and the two reads with their gain, offset and
-settling into the load. Its parameters come from block simulations at the same corner and
-setting (benches/model_ctia.sp on ctia_core with bias_gen, benches/model_sh.sp on sh_hold with
-a read pair and an idle one), run by meas/model_bench.py, and the model is compared with the
-transistors' read differences at the end of a full-scale ramp in benches/dual.sp: both channels
-in a dual conversion and channel A in the single conversion that follows it. The row is the
-worse of channel A's two; channel B's agreement is printed by the bench (end_err_b_pct). The comparison is given in the following table.
+output's floor, the sampling on Cs_r and Cs_e, and the two reads with their gain, offset,
+settling and slew into the load; vout keeps the last read while az is on. Its parameters come
+from block simulations at the same corner and setting (benches/model_ctia.sp on ctia_core with
+bias_gen, benches/model_sh.sp on sh_hold with a read pair and an idle one), run by
+meas/model_bench.py, and the model is compared with the transistors' read differences at the end
+of a full-scale ramp: at csel 0 and 3 in benches/dual.sp, both channels in a dual conversion and
+channel A in the single conversion that follows it, and at csel 1 and 2 in one single conversion
+(benches/channel.sp). The row is the worse of channel A's comparisons; channel B's agreement is
+printed by the bench (end_err_b_pct). The comparison is given in the following table.
 
 | setting          | quantity                                         | min                | typ (tt) | max             | unit | limit     | source                       | result |
 |------------------|--------------------------------------------------|--------------------|----------|-----------------|------|-----------|------------------------------|--------|
