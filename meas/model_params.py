@@ -122,8 +122,10 @@ def sh(path, levels):
     While az is on the output switch is open and vout keeps its last level (V_OFF after
     power-down). Both are timed on copy a's end read, which falls from the reset read's level:
     SLEW_READ between 80% and 20% of its step, where the output stage sinks its bias current from
-    the pin's 10 pF, and TAU_READ between 10% and 2.5%, where the loop settles, as the model's
-    read does: first order, its fall limited to the slew rate.
+    the pin's 10 pF, and TAU_READ where the loop settles: from the deepest point of an overshoot
+    back to 1/e of its error, or, where the fall does not overshoot by 2.5% of its step, between
+    10% and 2.5% of the step left. The model's read is first order with its fall limited to the
+    slew rate, and leaves the overshoot out.
 
     levels maps v1a, v2a, v1b, v2b to the two copies' reset and end levels (V)."""
     table = read_table(path, SH_COLUMNS, minimum_rows=100)
@@ -159,14 +161,24 @@ def sh(path, levels):
         raise MeasureError(f"copy a's end read falls only {high - low:.3g} V, too little to time it")
     t80 = ramp.first_crossing(time, vout, low + 0.8 * (high - low), -1, end_flip, "end read slew start")
     t20 = ramp.first_crossing(time, vout, low + 0.2 * (high - low), -1, t80, "end read slew end")
-    t10 = ramp.first_crossing(time, vout, low + 0.1 * (high - low), -1, t20, "end read settling")
-    t2 = ramp.first_crossing(time, vout, low + 0.025 * (high - low), -1, t10, "end read settled")
+    # settling: where the fall overshoots its level (the loop rings back from below), from the
+    # deepest point to 1/e of its error; else between 10% and 2.5% of the step left
+    window = (time >= t20) & (time <= end_flip + READ_AT)
+    deepest = int(np.argmin(np.where(window, vout, np.inf)))
+    under = low - float(vout[deepest])
+    if under > 0.025 * (high - low):
+        back = ramp.first_crossing(time, vout, low - under / math.e, +1, float(time[deepest]), "end read settling")
+        tau = back - float(time[deepest])
+    else:
+        t10 = ramp.first_crossing(time, vout, low + 0.1 * (high - low), -1, t20, "end read settling")
+        t2 = ramp.first_crossing(time, vout, low + 0.025 * (high - low), -1, t10, "end read settled")
+        tau = (t2 - t10) / math.log(4.0)
     return {
         "GAIN_R": gain_r,
         "OFFS_R": reads["a"][0] - gain_r * levels["v1a"],
         "GAIN_E": gain_e,
         "OFFS_E": reads["a"][1] - gain_e * levels["v2a"],
-        "TAU_READ": (t2 - t10) / math.log(4.0),
+        "TAU_READ": tau,
         "SLEW_READ": 0.6 * (high - low) / (t20 - t80),
         "V_OFF": ramp.value_at(time, vout, wake - 50e-9),
     }

@@ -151,6 +151,24 @@ class SampleHold(unittest.TestCase):
             self.assertAlmostEqual(found["TAU_READ"], tau, delta=0.1 * tau)
             self.assertAlmostEqual(found["SLEW_READ"], slew, delta=0.05 * slew)
 
+    def test_settling_timed_from_an_overshoot(self):
+        # the end read falls at the slew rate 120 mV past its level, then rings back with tau
+        for tau in (40e-9, 90e-9):
+            columns = sh_waveform(self.LEVELS, slew=2.5e6)
+            time = columns["time"]
+            for copy in ("a", "b"):
+                vout = columns[f"v(vout_{copy})"]
+                start, level = vout[np.searchsorted(time, 13.9e-6)], 0.998 * self.LEVELS[f"v2{copy}"] - 4e-3
+                bottom = 13.9e-6 + (start - (level - 0.12)) / 2.5e6
+                fall = (time >= 13.9e-6) & (time < bottom)
+                vout[fall] = start - 2.5e6 * (time[fall] - 13.9e-6)
+                rise = time >= bottom
+                vout[rise] = level - 0.12 * np.exp(-(time[rise] - bottom) / tau)
+            synthetic.write(self.path, columns)
+            found = model_params.sh(self.path, self.LEVELS)
+            self.assertAlmostEqual(found["TAU_READ"], tau, delta=0.1 * tau)
+            self.assertAlmostEqual(found["SLEW_READ"], 2.5e6, delta=0.1e6)
+
     def test_end_read_without_fall_fails(self):
         levels = {"v1a": 2.0, "v2a": 2.05, "v1b": 2.4, "v2b": 2.4}
         with self.assertRaises(MeasureError):

@@ -144,6 +144,6 @@ otherwise.
 | In the first clean-clone CI run with the second channel (commit 38b8afb), the channel at tt, csel 1 and at tint 3 and six of the twelve model runs stopped with 'timestep too small' at avdd between 0.35 and 0.65 us of the supply ramp (avdd 1.15 V at tt); the same decks ran at other settings and corners. With 10 fS from every node (rshunt 1e14) the next run (f767f55) stopped at tt, csel 2, ss_cold, csel 1 and one model run instead | Newton fails at one event of the ramp, at the same avdd in every deck, and only by chance of the element order and the first step; channel B's open pair leaves nodes held only by off devices. Not isolated further | abstol 1e-11 with the shunts ran the three failing runs of f767f55 (channel tt csel 2 and ss_cold csel 1, model tt csel 1), reproduced, with no more points, but the run of b175a0d then stopped at ff_hot, csel 0 (0.32 us) and ss_cold, csel 3 (0.65 us). reltol 1e-5, as the dvdd_ok bench has it, ran all five reproduced failures, at 2 to 4 times the points of the first microsecond; benches/rig.inc sets it with abstol 1e-11 and the shunts. chgtol 1e-16 also ran (three times the points); a 2 ns first step ran some and not others; gmin 1e-10 and itl4 40 did not |
 | Crosstalk at ff_hot, csel 0 read 0.142% FS (B by A at full scale) and 0.103% (A by B at full scale) against 0.1% (clean-clone run of 38b8afb), and 0.140 / 0.138% with each current step moved to 0.55 us before a reset release (`signoff sim ... crosstalk --corner ff_hot`, two runs of three dual conversions) | not crosstalk: with both channels dark, the second conversion's read difference moved from the first's as much (-1.61 mV at ff_hot, B's; A's -1.66 mV), while with A lit from the start the first conversion's B read moved 0.04 mV. After each conversion's last read the hold amplifier re-zeroed with the pin's 10 pF on its output: from a dark read (3.18 V at ff_hot) its output stage, sinking 30 uA, slewed down at 2.5 V/us and reached vcm 0.57 us after az closed, rang, and was 1.5 mV off on inn when the next reset sample was taken 0.8 us after az closed. So each reset read kept part of the last read's level; the first conversion after a wake has no read before it, and the bench took it as its reference. With 0.2 pF on the pin the second conversion moved 0.1 mV | sh_hold joins the pin to the amplifier through an output switch that is on only while az is off past its dead time (fr_az): each re-zero slews the amplifier's own nodes, and vout keeps the last read meanwhile (parked at vss in power-down). Crosstalk at ff_hot after it: 0.008% (B by A, full scale) / 0.009% (over-range), 0.008 / 0.018% (A by B) (`signoff sim`, the two runs above). sh_pm rose to 76.4 / 81.5 / 87.2 deg (ff_hot / tt / ss_cold; was 68.1 / 74.9 / 82.4) and the idle loop's to 101.7 to 113.1 deg. active_current at tt, csel 3 reads 71.2 uA against 70.2: the channel bench's conversion is the first after a wake, whose reset read charges the pin from the 0 V it kept since power-down (27 pC against about 11 pC in a run of conversions) |
 | With the output switch on az's own gates, the channel at tt, csel 0 read gain 1.001 against 0.978 (the reset read 24 mV higher) | the switch closed as az opened, so the pin's charge (0 V after the wake) reached vout while inn was still joined to it, and inn floated with a wrong charge | the switch closes on fr_az, when the out switches may: gain 0.97785, inl 0.056% at tt csel 0 (0.97787, 0.067% before the switch, both at reltol 1e-4 after 1.5 us) |
-| With the output switch, the model bench at tt csel 0 read model_agree 0.18% (was 0.020%) | the model still drove vout to vcm during az, and the first read after a wake, which the block run timed, rises from 0 V; the end read falls at the output stage's slew rate, which a first-order settling left 2 mV short at the read | the model keeps vout while az is on, and a read moves first order with TAU_READ and falls no faster than SLEW_READ, both timed on the S/H block run's end read (its slope between 80% and 20% of the step, 2.33 V/us at tt, and its tail between 10% and 2.5%, 10.5 ns); V_IDLE is gone. A first try timed TAU_READ on the reset read, which rises from 0 V after the wake (131 ns), and left the model's end read 3.9 mV short (model_agree 0.33%) |
+| With the output switch, the model bench at tt csel 0 read model_agree 0.18% (was 0.020%) | the model still drove vout to vcm during az, and the first read after a wake, which the block run timed, rises from 0 V; the end read falls at the output stage's slew rate, which a first-order settling left 2 mV short at the read | the model keeps vout while az is on, and a read moves first order with TAU_READ and falls no faster than SLEW_READ, both timed on the S/H block run's end read: its slope between 80% and 20% of the step (2.33 V/us at tt), and its recovery from the overshoot, 165 mV past the level at tt, to 1/e (83 to 87 ns over the corners, against sh_loop's 60 ns read-loop time constant); V_IDLE is gone. Timed between 10% and 2.5% of the step, as first written, TAU_READ read 10.5 ns: those crossings fall inside the slew, before the overshoot. A first try timed TAU_READ on the reset read, which rises from 0 V after the wake (131 ns), and left the model's end read 3.9 mV short (model_agree 0.33%) |
 | In the clean-clone run of b6880c8 every model run at csel 1 and 2 failed: 'conversion 0 needs releases 0 and 1; the run has 1' | those runs stop after the dual conversion, and dual.sp drops dual in it, so the next release waits the mode change's wake (8 us); the run stopped before it, and a conversion is bounded by the next release | the dual-only run stopped at the next release after the mode change's wake (commit 7640c38); the model bench now runs a single conversion (benches/channel.sp) at csel 1 and 2, and benches/dual.sp only at csel 0 and 3 |
 | CI with reltol 1e-5 on every replayed bench took 66 minutes (the run that landed efedc4c) against 39.5 at 1e-4 (38b8afb) | each control edge passes a standard-cell buffer, a level shifter, a break-before-make gate and a slow turn-off, about 120 time points at 1e-4 and 250 at 1e-5 (the channel's first 3 us at tt: 1,267 against 2,614 points), and 1e-5 was needed only for the supply ramp's first microsecond | the replayed decks stop at 1.5 us, once avdd is up, and resume at reltol 1e-4 (ngspice's stop, option and resume): the channel at tt, csel 0 took 157 s against about 300 s, with gain 0.977874 and inl 0.067% (0.9779 and 0.069% at 1e-5 in the clean-clone run of b6880c8). The crosstalk bench is two runs of three dual conversions (A lit, B lit) instead of one of six. The clean-clone run of d4453f3 then took 38.3 minutes (spec 1,814 s on 13,500 core-seconds, faults 429 s): the replayed decks also take trtol 15 and 50 ns steps after the ramp (the channel at tt, csel 0: 149 s against 178 s with three runs side by side, gain 0.977764 against 0.977852, inl 0.0557% against 0.0558%); the model bench runs a single conversion at csel 1 and 2 and the dual one only at csel 0 and 3, where the dual-mode rows read; the interlock row runs at tt, and the csel decode fault swaps the 0.25 and 0.5 pF lines and is caught by gain_tint3, one run, instead of gain_tt, four. The clean-clone run of 9a31a8a took 33.4 minutes (spec 1,597 s on 11,700 core-seconds, faults 348 s), still over the 30: signoff queues the runs in row order, so the crosstalk runs (about 520 s each) start 17 minutes in behind every locked row's run, and each of the four faults' copies gets two cores, so the gain_tt fault's four runs take two rounds. Sixteen simulations on the 8 cores (signoff -j 16, commit 23067e8) read the same figures to the last digit, shortened the faults to 205 s but lengthened the spec runs to 1,818 s, 34.6 minutes in all; not kept. Open |
