@@ -146,4 +146,4 @@ otherwise.
 | With the output switch on az's own gates, the channel at tt, csel 0 read gain 1.001 against 0.978 (the reset read 24 mV higher) | the switch closed as az opened, so the pin's charge (0 V after the wake) reached vout while inn was still joined to it, and inn floated with a wrong charge | the switch closes on fr_az, when the out switches may: gain 0.97785, inl 0.056% at tt csel 0 (0.97787, 0.067% before the switch, both at reltol 1e-4 after 1.5 us) |
 | With the output switch, the model bench at tt csel 0 read model_agree 0.18% (was 0.020%) | the model still drove vout to vcm during az, and the first read after a wake, which the block run timed, rises from 0 V; the end read falls at the output stage's slew rate, which a first-order settling left 2 mV short at the read | the model keeps vout while az is on, and a read moves first order with TAU_READ and falls no faster than SLEW_READ, both timed on the S/H block run's end read: its slope between 80% and 20% of the step (2.33 V/us at tt), and its recovery from the overshoot, 165 mV past the level at tt, to 1/e (83 to 87 ns over the corners, against sh_loop's 60 ns read-loop time constant); V_IDLE is gone. Timed between 10% and 2.5% of the step, as first written, TAU_READ read 10.5 ns: those crossings fall inside the slew, before the overshoot. A first try timed TAU_READ on the reset read, which rises from 0 V after the wake (131 ns), and left the model's end read 3.9 mV short (model_agree 0.33%) |
 | In the clean-clone run of b6880c8 every model run at csel 1 and 2 failed: 'conversion 0 needs releases 0 and 1; the run has 1' | those runs stop after the dual conversion, and dual.sp drops dual in it, so the next release waits the mode change's wake (8 us); the run stopped before it, and a conversion is bounded by the next release | the dual-only run stopped at the next release after the mode change's wake (commit 7640c38); the model bench now runs a single conversion (benches/channel.sp) at csel 1 and 2, and benches/dual.sp only at csel 0 and 3 |
-| CI with reltol 1e-5 on every replayed bench took 66 minutes (the run that landed efedc4c) against 39.5 at 1e-4 (38b8afb) | each control edge passes a standard-cell buffer, a level shifter, a break-before-make gate and a slow turn-off, about 120 time points at 1e-4 and 250 at 1e-5 (the channel's first 3 us at tt: 1,267 against 2,614 points), and 1e-5 was needed only for the supply ramp's first microsecond | the replayed decks stop at 1.5 us, once avdd is up, and resume at reltol 1e-4 (ngspice's stop, option and resume): the channel at tt, csel 0 took 157 s against about 300 s, with gain 0.977874 and inl 0.067% (0.9779 and 0.069% at 1e-5 in the clean-clone run of b6880c8). The crosstalk bench is two runs of three dual conversions (A lit, B lit) instead of one of six. The clean-clone run of d4453f3 then took 38.3 minutes (spec 1,814 s on 13,500 core-seconds, faults 429 s): the replayed decks also take trtol 15 and 50 ns steps after the ramp (the channel at tt, csel 0: 149 s against 178 s with three runs side by side, gain 0.977764 against 0.977852, inl 0.0557% against 0.0558%); the model bench runs a single conversion at csel 1 and 2 and the dual one only at csel 0 and 3, where the dual-mode rows read; the interlock row runs at tt, and the csel decode fault swaps the 0.25 and 0.5 pF lines and is caught by gain_tint3, one run, instead of gain_tt, four. The clean-clone run of 9a31a8a took 33.4 minutes (spec 1,597 s on 11,700 core-seconds, faults 348 s), still over the 30: signoff queues the runs in row order, so the crosstalk runs (about 520 s each) start 17 minutes in behind every locked row's run, and each of the four faults' copies gets two cores, so the gain_tt fault's four runs take two rounds. Sixteen simulations on the 8 cores (signoff -j 16, commit 23067e8) read the same figures to the last digit, shortened the faults to 205 s but lengthened the spec runs to 1,818 s, 34.6 minutes in all; not kept. Open |
+| CI with reltol 1e-5 on every replayed bench took 66 minutes (the run that landed efedc4c) against 39.5 at 1e-4 (38b8afb) | each control edge passes a standard-cell buffer, a level shifter, a break-before-make gate and a slow turn-off, about 120 time points at 1e-4 and 250 at 1e-5 (the channel's first 3 us at tt: 1,267 against 2,614 points), and 1e-5 was needed only for the supply ramp's first microsecond | the replayed decks stop at 1.5 us, once avdd is up, and resume at reltol 1e-4 (ngspice's stop, option and resume): the channel at tt, csel 0 took 157 s against about 300 s, with gain 0.977874 and inl 0.067% (0.9779 and 0.069% at 1e-5 in the clean-clone run of b6880c8). The crosstalk bench is two runs of three dual conversions (A lit, B lit) instead of one of six. The clean-clone run of d4453f3 then took 38.3 minutes (spec 1,814 s on 13,500 core-seconds, faults 429 s): the replayed decks also take trtol 15 and 50 ns steps after the ramp (the channel at tt, csel 0: 149 s against 178 s with three runs side by side, gain 0.977764 against 0.977852, inl 0.0557% against 0.0558%); the model bench runs a single conversion at csel 1 and 2 and the dual one only at csel 0 and 3, where the dual-mode rows read; the interlock row runs at tt, and the csel decode fault swaps the 0.25 and 0.5 pF lines and is caught by gain_tint3, one run, instead of gain_tt, four. The clean-clone run of 9a31a8a took 33.4 minutes (spec 1,597 s on 11,700 core-seconds, faults 348 s), still over the 30: signoff queues the runs in row order, so the crosstalk runs (about 520 s each) start 17 minutes in behind every locked row's run, and each of the four faults' copies gets two cores, so the gain_tt fault's four runs take two rounds. Sixteen simulations on the 8 cores (signoff -j 16, commit 23067e8) read the same figures to the last digit, shortened the faults to 205 s but lengthened the spec runs to 1,818 s, 34.6 minutes in all; not kept. The clean-clone run of 210ccc6 took 30.5 minutes (spec 1,446 s, faults 329 s; the same runs as 9a31a8a, so the spread is the machine's). Open |
