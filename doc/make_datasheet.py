@@ -535,17 +535,21 @@ def min_typ_max(first, second, lines):
 # ------------------------------------------------------------------------------------------
 # lines from rows and logs
 # ------------------------------------------------------------------------------------------
-def conditions(config, points, has_setting):
+def conditions(config, points, has_setting, measured=None):
+    """The conditions cell: what the bench measures under (MEASURED), the settings and corners.
+    "only" is said once, so a corner list after a measured phrase ending in it stands plain."""
     settings = sorted({point[1] for point in points if point[1] is not None})
     corners = [corner for corner in config.corners if corner in {point[0] for point in points}]
     samples = {point[2] for point in points if point[2] is not None}
-    words = []
+    words = [measured] if measured else []
     if settings and not has_setting:
         words.append("csel 0 to 3" if settings == SETTINGS else "csel " + ", ".join(map(str, settings)))
     if samples:
         words.append(f"{len(samples)} mismatch samples at {', '.join(corners)}")
     elif corners == list(config.corners):
         words.append("every corner")
+    elif measured and measured.endswith(" only"):
+        words.append(", ".join(corners))
     else:
         words.append(", ".join(corners) + " only")
     return ", ".join(words)
@@ -573,7 +577,7 @@ def row_line(run, row, first, second=None, setting=None, scale=None, unit=None, 
         summary = summarise(points, mine, spec, scale=scale)
     own = locked is not None and not same_limit(locked, row, spec)
     limit = limit_text(spec, own)
-    return Line(first=first, second=second or conditions(run.config, points, setting is not None),
+    return Line(first=first, second=second or conditions(run.config, points, setting is not None, MEASURED.get(row)),
                 summary=summary, unit=unit or shown_unit or "-", limit=limit,
                 source=source, judged=scale is None,
                 show_place=setting is not None, stretch=bool(spec.get("stretch")) and not own, worst=worst)
@@ -690,6 +694,13 @@ ELECTRICAL = [
     ("pd_current", "Analog supply current, power-down"),
     ("model_agree", "Model against transistors, end of ramp"),
 ]
+
+# What a row's bench measures under, where its corners and settings alone would claim more:
+# benches/pd.sp reads i(vavdd) only, and benches/startup.sp ramps avdd over its t_ramp.
+MEASURED = {
+    "startup": "10 us avdd ramp",
+    "pd_current": "avdd only",
+}
 
 OWN_LABELS = {
     "inl_tint3": "Integral nonlinearity at tint 3",

@@ -100,6 +100,22 @@ class Summaries(Folder):
         cells = self.cells("pd_current")
         self.assertEqual((cells["min"], cells["typ"], cells["max"], cells["unit"]), ("-", "-", "15.5", "nA"))
 
+    def test_conditions_name_what_the_bench_measures(self):
+        self.write(["pd_current,ff_hot,15.5,nA,schematic"]
+                   + [f"startup,{corner},2.3,us,schematic" for corner in CORNERS]
+                   + [f"slope_ratio,{corner},7.96,,schematic" for corner in CORNERS])
+        self.assertEqual(self.cells("pd_current")["second"], "avdd only, ff_hot")
+        self.assertEqual(self.cells("startup")["second"], "10 us avdd ramp, every corner")
+        self.assertEqual(self.cells("slope_ratio")["second"], "every corner")
+
+    def test_one_only_in_a_conditions_cell(self):
+        points = [("ff_hot", None, None)]
+        self.assertEqual(datasheet.conditions(CHANNEL, points, False), "ff_hot only")
+        self.assertEqual(datasheet.conditions(CHANNEL, points, False, "dvdd only"), "dvdd only, ff_hot")
+        self.assertEqual(datasheet.conditions(CHANNEL, points, False, "1 us ramp"), "1 us ramp, ff_hot only")
+        points = [("tt", None, None), ("ss_cold", None, None)]
+        self.assertEqual(datasheet.conditions(CHANNEL, points, False, "1 us ramp"), "1 us ramp, tt, ss_cold only")
+
     def test_bench_worst_goes_on_the_limit_side(self):
         self.write(["seq_setup,tt,9.22,ns,configured"])
         line = datasheet.row_line(self.run_of(), "seq_setup", "line", "flow corners", worst=True)

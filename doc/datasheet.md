@@ -108,7 +108,7 @@ under these conditions only.
 | dvdd | 1.08 | 1.2 | 1.32 | V | each with its corner, below |
 | temperature | -40 | 27 | 85 | C | |
 | clk | | 10 | | MHz | the only frequency simulated, with 2 ns edges through 100 Ohm |
-| ibias | | 1 | | uA | from a PMOS mirror on avdd, the pin at 0.98 to 1.12 V |
+| ibias | | 1 | | uA | from a PMOS mirror on avdd, the pin at 1.36 to 1.43 V |
 | vdet | 0.8 | 1.0 | 1.4 | V | conversions at 1.0 V, the CTIA loop at 0.8 and 1.4 V |
 | vout load | | 10 | | pF | the ADC's sampling capacitance and wiring, the only load simulated |
 | photocurrent, full scale | 3.85 | | 240 | nA | 1.2 V x Cf over 3 + 97 x 2^tint clocks, by setting (sections 13 and 17) |
@@ -134,29 +134,29 @@ every other block from its schematic, "schematic" means every block from its sch
 "model" means the real-number model. Limits are the specification's, and a stretch row gates
 nothing. The figures of the specification's rows are given in the following table.
 
-| parameter                                                       | conditions                | min     | typ (tt)         | max    | unit    | limit                 | source                       | result        |
-|-----------------------------------------------------------------|---------------------------|---------|------------------|--------|---------|-----------------------|------------------------------|---------------|
-| Integral nonlinearity (inl)                                     | csel 0 to 3, every corner | 0.0557  | 0.0557 to 0.138  | 0.217  | % FS    | at most 1             | extracted core               | met           |
-| Integral nonlinearity, stretch row (inl_stretch)                | csel 0 to 3, every corner | 0.0557  | 0.0557 to 0.138  | 0.217  | % FS    | at most 0.5 (stretch) | extracted core               | met (stretch) |
-| Slope ratio, csel 0 over csel 3 (slope_ratio)                   | every corner              | 7.93    | 7.96             | 7.97   | -       | 7.76 to 8.24          | extracted core               | met           |
-| Slope ratio over mismatch (slope_ratio_mismatch)                | 20 mismatch samples at tt | 7.95    | 7.96 (mean)      | 7.98   | -       | 7.76 to 8.24          | extracted core               | met           |
-| Gain, read difference over charge / nominal Cf (gain_tt)        | csel 0 to 3, tt only      | -       | 0.978 to 0.982   | -      | -       | 0.97 to 1.03          | extracted core               | met           |
-| Gain at the corners (gain_corners)                              | csel 0 to 3, every corner | 0.891   | 0.978 to 0.982   | 1.09   | -       | 0.85 to 1.15          | extracted core               | met           |
-| Detector debiasing over the ramp (debias)                       | csel 0 to 3, every corner | 0.286   | 0.306 to 1.18    | 1.35   | mV      | at most 3 (stretch)   | extracted core               | met (stretch) |
-| CTIA loop phase margin (ctia_pm)                                | csel 0 to 3, every corner | 79.4    | 81.3 to 84.0     | 85.8   | deg     | at least 55           | extracted core               | met           |
-| Hold amplifier loop phase margin (sh_pm)                        | every corner              | 76.4    | 81.5             | 87.2   | deg     | at least 55           | schematic                    | met           |
-| CTIA input noise density at 1 kHz, .noise estimate (ctia_noise) | every corner              | 44.7    | 52.0             | 58.1   | nV/rtHz | at most 100           | schematic                    | met           |
-| Wake-up, power-down release to reset release (wake_time)        | every corner              | 8.00    | 8.00             | 8.00   | us      | at most 20            | extracted core               | met           |
-| First conversion after wake-up against the third (wake_settle)  | every corner              | 0.00790 | 0.0123           | 0.0312 | % FS    | at most 0.2           | extracted core               | met           |
-| Bias start-up at power-on (startup)                             | every corner              | 2.23    | 2.34             | 2.69   | us      | at most 20            | extracted core               | met           |
-| Analog supply current, active (active_current)                  | csel 3, tt only           | -       | 71.2             | -      | uA      | at most 160           | extracted core               | met           |
-| Analog supply current, power-down (pd_current)                  | ff_hot only               | -       | -                | 20.6   | nA      | at most 100           | extracted core               | met           |
-| Model against transistors, end of ramp (model_agree)            | csel 0 to 3, every corner | 0.00824 | 0.0223 to 0.0340 | 0.0461 | % FS    | at most 1             | model against extracted core | met           |
+| parameter                                                       | conditions                    | min     | typ (tt)         | max    | unit    | limit                 | source                       | result        |
+|-----------------------------------------------------------------|-------------------------------|---------|------------------|--------|---------|-----------------------|------------------------------|---------------|
+| Integral nonlinearity (inl)                                     | csel 0 to 3, every corner     | 0.0557  | 0.0557 to 0.138  | 0.217  | % FS    | at most 1             | extracted core               | met           |
+| Integral nonlinearity, stretch row (inl_stretch)                | csel 0 to 3, every corner     | 0.0557  | 0.0557 to 0.138  | 0.217  | % FS    | at most 0.5 (stretch) | extracted core               | met (stretch) |
+| Slope ratio, csel 0 over csel 3 (slope_ratio)                   | every corner                  | 7.93    | 7.96             | 7.97   | -       | 7.76 to 8.24          | extracted core               | met           |
+| Slope ratio over mismatch (slope_ratio_mismatch)                | 20 mismatch samples at tt     | 7.95    | 7.96 (mean)      | 7.98   | -       | 7.76 to 8.24          | extracted core               | met           |
+| Gain, read difference over charge / nominal Cf (gain_tt)        | csel 0 to 3, tt only          | -       | 0.978 to 0.982   | -      | -       | 0.97 to 1.03          | extracted core               | met           |
+| Gain at the corners (gain_corners)                              | csel 0 to 3, every corner     | 0.891   | 0.978 to 0.982   | 1.09   | -       | 0.85 to 1.15          | extracted core               | met           |
+| Detector debiasing over the ramp (debias)                       | csel 0 to 3, every corner     | 0.286   | 0.306 to 1.18    | 1.35   | mV      | at most 3 (stretch)   | extracted core               | met (stretch) |
+| CTIA loop phase margin (ctia_pm)                                | csel 0 to 3, every corner     | 79.4    | 81.3 to 84.0     | 85.8   | deg     | at least 55           | extracted core               | met           |
+| Hold amplifier loop phase margin (sh_pm)                        | every corner                  | 76.4    | 81.5             | 87.2   | deg     | at least 55           | schematic                    | met           |
+| CTIA input noise density at 1 kHz, .noise estimate (ctia_noise) | every corner                  | 44.7    | 52.0             | 58.1   | nV/rtHz | at most 100           | schematic                    | met           |
+| Wake-up, power-down release to reset release (wake_time)        | every corner                  | 8.00    | 8.00             | 8.00   | us      | at most 20            | extracted core               | met           |
+| First conversion after wake-up against the third (wake_settle)  | every corner                  | 0.00790 | 0.0123           | 0.0312 | % FS    | at most 0.2           | extracted core               | met           |
+| Bias start-up at power-on (startup)                             | 10 us avdd ramp, every corner | 2.23    | 2.34             | 2.69   | us      | at most 20            | extracted core               | met           |
+| Analog supply current, active (active_current)                  | csel 3, tt only               | -       | 71.2             | -      | uA      | at most 160           | extracted core               | met           |
+| Analog supply current, power-down (pd_current)                  | avdd only, ff_hot             | -       | -                | 20.6   | nA      | at most 100           | extracted core               | met           |
+| Model against transistors, end of ramp (model_agree)            | csel 0 to 3, every corner     | 0.00824 | 0.0223 to 0.0340 | 0.0461 | % FS    | at most 1             | model against extracted core | met           |
 
 ctia_noise is an estimate from .noise on the amplifier with its bias generator at the reset
 operating point, since ngspice has no periodic noise analysis and its devices are silent in
 transient. The slope ratio is untrimmed. The active current is the average over one conversion at
-csel 3, and the power-down current is the worst of three supply orders (section 11).
+csel 3, and the power-down current is avdd's alone, the worst of three supply orders (section 11).
 
 ## 5. Conversion timing
 
@@ -328,16 +328,19 @@ is given in the following table.
 
 The analog draws its current from avdd. By design each CTIA takes 20 uA, the hold amplifier
 41 uA and the bias generator 6.9 to 7.8 uA in single mode and 9.9 to 10.8 uA in dual mode besides
-the 1 uA input (ss_cold to ff_hot, its own transient on the schematic), and the shifters and
-switches draw nothing between edges. In single mode channel B's CTIA and its bias branches are
-cut. The measured figures are the active_current and pd_current lines of section 4 and the
-active_current_dual line of section 19. In power-down every branch is cut at zero gate drive and ibias is opened in series, so
-the bias source stops as well. The pd bench counts that source on the measured supply and takes
-the worst of three supply orders: avdd rising with dvdd absent, dvdd rising late, and both present.
+the 1 uA input (ss_cold to ff_hot, its own transient on the schematic). In power-down the
+macro's dvdd pin also draws the leakage of the level shifters' 1.2 V input stages, whose inputs
+sit at their power-down levels; pd_current does not count it, and it was not measured. In single
+mode channel B's CTIA and its bias branches are cut. The measured figures are the active_current
+and pd_current lines of section 4 and the active_current_dual line of section 19. In power-down
+every branch is cut at zero gate drive and ibias is opened in series, so the bias source stops as
+well. The pd bench counts that source on avdd, the supply it measures, and takes the worst of
+three supply orders: avdd rising with dvdd absent, dvdd rising late, and both present.
 
-In bursts the average current is the active current times the share of time that en is high,
-plus the power-down current. One conversion from power-down at tint 0 keeps en high for 24.2 us,
-from en rising to the end of held[1], and 33.9, 53.3 and 92.1 us at tint 1, 2 and 3.
+In bursts the average current on avdd is the active current times the share of time that en is
+high, plus the power-down current, which is avdd's alone. One conversion from power-down at
+tint 0 keeps en high for 24.2 us, from en rising to the end of held[1], and 33.9, 53.3 and
+92.1 us at tint 1, 2 and 3.
 
 ## 12. Wake-up and start-up
 
@@ -345,7 +348,8 @@ A wake runs its full 80 clocks (8 us) from pd release to the first reset release
 release of en or rst_n passes a two-flop synchroniser. The first conversion then agrees with
 the steady ones within the wake_settle line of section 4, at csel 0 (the most sensitive setting)
 with full-scale input. At power-on with the channel enabled, every bias line settles within the
-startup line of section 4 after avdd reaches 90%.
+startup line of section 4 after avdd reaches 90% of a 10 us ramp. A faster supply ramp leaves
+more of the settling after the 90% point.
 
 The wake count was chosen from the wake bench run with the sequencer built for 50, 80 and 100
 clocks, at each corner. The first conversion's difference from the third is given in the
