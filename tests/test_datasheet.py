@@ -4,6 +4,7 @@
 import contextlib
 import io
 import math
+import re
 import sys
 import tempfile
 import unittest
@@ -107,6 +108,17 @@ class Summaries(Folder):
         self.assertEqual(self.cells("pd_current")["second"], "avdd only, ff_hot")
         self.assertEqual(self.cells("startup")["second"], "10 us avdd ramp, every corner")
         self.assertEqual(self.cells("slope_ratio")["second"], "every corner")
+
+    def test_measured_conditions_follow_the_benches(self):
+        """The startup cell and section 12 name startup.sp's ramp; pd.sp measures avdd alone."""
+        ramp = re.search(r"^\.param t_ramp=(\d+)u\s*$", (ROOT / "benches/startup.sp").read_text(), re.M)
+        self.assertIsNotNone(ramp, "benches/startup.sp has no t_ramp in us")
+        self.assertEqual(datasheet.MEASURED["startup"], f"{ramp.group(1)} us avdd ramp")
+        self.assertIn(f"90% of a {ramp.group(1)} us ramp", (ROOT / "doc/datasheet.md.in").read_text())
+        reads = re.findall(r"^meas tran \w+ avg (\S+)", (ROOT / "benches/pd.sp").read_text(), re.M)
+        self.assertEqual(len(reads), 3, "benches/pd.sp: one average for each supply order")
+        self.assertEqual(set(reads), {"i(vavdd)"})
+        self.assertEqual(datasheet.MEASURED["pd_current"], "avdd only")
 
     def test_one_only_in_a_conditions_cell(self):
         points = [("ff_hot", None, None)]

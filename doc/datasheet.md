@@ -108,7 +108,7 @@ under these conditions only.
 | dvdd | 1.08 | 1.2 | 1.32 | V | each with its corner, below |
 | temperature | -40 | 27 | 85 | C | |
 | clk | | 10 | | MHz | the only frequency simulated, with 2 ns edges through 100 Ohm |
-| ibias | | 1 | | uA | from a PMOS mirror on avdd, the pin at 1.36 to 1.43 V |
+| ibias | | 1 | | uA | from a PMOS mirror on avdd, the pin at 1.36 to 1.43 V (bias_gen's operating point, schematic) |
 | vdet | 0.8 | 1.0 | 1.4 | V | conversions at 1.0 V, the CTIA loop at 0.8 and 1.4 V |
 | vout load | | 10 | | pF | the ADC's sampling capacitance and wiring, the only load simulated |
 | photocurrent, full scale | 3.85 | | 240 | nA | 1.2 V x Cf over 3 + 97 x 2^tint clocks, by setting (sections 13 and 17) |

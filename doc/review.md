@@ -2,7 +2,8 @@
 
 The plan was reviewed before any circuit existed (findings R1 to R9), and the first channel was
 reviewed on its schematics (findings L1 to L4), and the plan past the specification was reviewed
-before its modes were built (findings B1 to B5). The tables give, for each finding, the run or test
+before its modes were built (findings B1 to B5), and the datasheet was read against its benches
+(finding D1). The tables give, for each finding, the run or test
 that shows it and its state on the current design. Unless a row says otherwise, the figures of
 sections 1 and 2 come from the CI run of commit ef3ba3b and those of section 4 from the CI run of
 commit 2a49952 (`bash .ci/run` in a fresh clone, empty HOME), in which the CTIA core is simulated
@@ -54,3 +55,9 @@ test that shows it.
 | B3 the CI budget was under-counted | the ratio bench cut to the two CTIA cores with their bias and drivers (12 to 14 core-seconds a run against about 290); the pd bench cut from 90 to 52 us; the hold-switch fault, which moves the model's figures, aimed at gain_tt (four channel runs at tt) instead of model_agree (twelve model runs); the dark, tint 3 corner and detector sweeps are make records targets | the CI time of a clean-clone run | make test took 1348 s (22.5 min) on 8 cores in the CI run of 2a49952, against 2722 s before; signoff/dhow_ramp.toml spec 966 s and faults 341 s, signoff/ctia_core.toml under 30 s. Every row kept its corners, settings and samples. With the second channel a time point costs 2.3 times as much (1,600 devices, 7,812 equations); the channel, dark, wake, dual and crosstalk benches now replay the sequencer's recorded outputs instead of cosimulating it (half the time points; gain read to 6 ppm of the cosimulated one on the single channel), and the model bench's transistor run keeps its single conversion only at csel 0 and 3. The clean-clone run of 38b8afb took 39.5 minutes, and with the solver tolerance of the supply ramp kept through the whole run, 66 minutes. Since then the replayed decks tighten it only for the ramp's first 1.5 us and run at trtol 15 with 50 ns steps after it, the crosstalk bench is two runs of three dual conversions at each corner, the model bench runs a dual conversion only at csel 0 and 3, the interlock row runs at tt and the csel decode fault is caught by gain_tint3 (one run). The CI run of 9a31a8a took 2006 s (33.4 min; 11,700 core-seconds of spec runs in 1597 s, faults 348 s): the crosstalk runs, about 520 s each, are queued behind every locked row's run and start 17 minutes in, and each fault's copy gets two of the eight cores, so the gain_tt fault's four runs take two rounds; a clean-clone run of b660eaf, with the same figures, took 2109 s, and one of 210ccc6 1831 s (30.5 min; spec 1446 s, faults 329 s). Open |
 | B4 the feedback factor falls as 1/Cdet | the channel and the CTIA's .noise run with a 2, 10 and 50 pF detector at each setting and corner, and the largest detector that keeps INL within 1% found per setting and corner (meas/detector.py, tests/test_detector.py) | the detector record (sweeps/detector.toml, `make records`) and its datasheet table (doc/datasheet.md, section 18) | INL at 50 pF 1.15 to 1.94% FS, over 1%, at every setting and corner; the largest detector is 24 to 43 pF by corner, 24 pF at csel 0 over every corner (make records run of commit 8c5bd58, extracted core). Within the 20 uA for the CTIA no circuit change raises it (doc/design-notes.md, section 2) |
 | B5 the integration-time steps were not powers of two | tint[1:0] of dhow_seq sets the end sample at t0 + 3 + 97 x 2^tint, registered at the reset release | seq_sim (rtl/dhow_seq_tb.sv): the window at each tint is exactly 97 x 2^tint clocks, a change of tint in the wake, inside a conversion, just after a release, between conversions and while en is low; rows seq_bench and seq_reset; inl_tint3 and gain_tint3 on the transistors at tt | seq_sim failures 0 and x_after_reset 0; inl_tint3 0.206% FS and gain_tint3 0.978 at tt, csel 0 (CI run of 2a49952); at the other corners 0.141 to 0.458% FS and 0.891 to 1.06 (records run of 8c5bd58). The datasheet lists the windows (section 17) |
+
+## 5. Review of the datasheet
+
+| finding | what was done | shown by | state |
+|---|---|---|---|
+| D1 three statements claimed more than their benches ran | the ibias row gives the pin, not vbn; pd_current is avdd's alone; startup follows a 10 us avdd ramp | bias_gen.spice's pin comment; tests/test_datasheet.py for the two cells and section 12 | mended |
